@@ -1,0 +1,67 @@
+# mendrange front end
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.DELETE_ON_ERROR:
+
+# netlists
+
+# Port order of every leaf cell, as front_end wires them. A cell without a list fails.
+ports_input_mirror := vdd vss pd vgn vout vsh vbp
+ports_level_follower := vss vgn vsh
+ports_current_filter := vdd vss vgn vout
+ports_offset_servo := vdd vss vout vgn pd vbp
+ports_output_buffer := vdd vss vp vn out vbp
+ports_bias_reference := vdd ibias vbp
+
+schematics := $(wildcard xschem/*.sch)
+netlists := $(patsubst xschem/%.sch,build/netlists/%.spice,$(schematics))
+
+.PHONY: netlists
+netlists: $(netlists)
+
+# xschem exits non-zero on an undriven net. Undo stays in memory because runs
+# in parallel sharing ~/.xschem can exit 1 with no netlist or a cut one.
+# PDK is set here because the kit's xschemrc builds paths from it, and the
+# environment may name another kit.
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p "$(HOME)/.xschem" $(@D)
+	@test -n "$(ports_$*)" || { echo "$<: no port list for $* in the Makefile"; exit 1; }
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -qx '\.subckt $* $(ports_$*)' $@ || { echo "$@: expected .subckt $* $(ports_$*)"; exit 1; }
+	@awk '/^\*/ || NF == 0 { next } \
+		tolower($$1) ~ /^\.(end|include|inc|lib)$$/ { bad = 1 } \
+		tolower($$1) == ".subckt" { inside = 1; count++; next } \
+		tolower($$1) == ".ends" { inside = 0; next } \
+		!inside { bad = 1 } \
+		END { if (bad || inside || count != 1) { print FILENAME ": top-level lines or a cut netlist"; exit 1 } }' $@
+
+# checks
+
+.PHONY: check test run servo_mc mirror_law
+
+# what CI runs
+check: netlists test
+	signoff run signoff/mendrange.toml
+
+test:
+	tclsh tests/run_tests.tcl
+
+# a carrier at 4 nA and 4 uA at the typical corner, with gain and THD
+run: netlists
+	signoff sim signoff/mendrange.toml carrier --corner tt
+
+# longer runs, outside CI; results are kept in doc/runs.rst
+
+# servo margin and 4 uA rejection over the 30 mismatch samples
+servo_mc: netlists
+	signoff sim signoff/mendrange.toml stability --corner tt --samples 30
+	signoff sim signoff/mendrange.toml rejection --corner tt --samples 30
+
+# bypass law and P0's share at every corner
+mirror_law: netlists
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/mendrange.toml mirror_law --corner $$corner || exit 1; \
+	done

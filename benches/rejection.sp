@@ -1,0 +1,95 @@
+* rejection: 10 kHz carrier on the filter gate against the input-mirror gate
+.include spice/front_end.spice
+.include benches/photodiode.spice
+
+.param idc=4n
+
+* supply, reference and load
+vsupply vsrc 0 dc {vdd}
+rsupply vsrc vdd 10
+cdecouple vdd 0 100p
+iref ibias 0 10n
+rref ibias 0 10g
+cref ibias 0 1p
+cload out 0 1p
+
+* photocurrent in volts, 1 V per uA
+vlight light 0 dc {idc * 1e6} ac 1
+xpd pd 0 light photodiode ishot={idc}
+
+xdut vdd 0 pd ibias out front_end
+
+.options method=gear reltol=1e-4
+.control
+set worst = 1000
+
+* 4n
+alterparam idc = 4e-9
+reset
+op
+let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+echo "in1_4n = $&in1"
+ac lin 1 10k 10k
+let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
+echo "rej_4n_db = $&rej"
+if rej < $worst
+  set worst = "$&rej"
+end
+destroy all
+
+* 40n
+alterparam idc = 4e-8
+reset
+op
+let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+echo "in1_40n = $&in1"
+ac lin 1 10k 10k
+let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
+echo "rej_40n_db = $&rej"
+if rej < $worst
+  set worst = "$&rej"
+end
+destroy all
+
+* 400n
+alterparam idc = 4e-7
+reset
+op
+let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+echo "in1_400n = $&in1"
+ac lin 1 10k 10k
+let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
+echo "rej_400n_db = $&rej"
+if rej < $worst
+  set worst = "$&rej"
+end
+destroy all
+
+* 4u
+alterparam idc = 4e-6
+reset
+op
+let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+echo "in1_4u = $&in1"
+ac lin 1 10k 10k
+let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
+echo "rej_4u_db = $&rej"
+if rej < $worst
+  set worst = "$&rej"
+end
+destroy all
+
+* 20u
+alterparam idc = 2e-5
+reset
+op
+let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+echo "in1_20u = $&in1"
+ac lin 1 10k 10k
+let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
+echo "rej_20u_db = $&rej"
+echo "at_20u_db = $&rej"
+destroy all
+echo "worst_db = $worst"
+.endc
+.end

@@ -1,0 +1,34 @@
+# Shared set-up of the bench post scripts
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root tcl measure]
+package require mendrange::raw
+package require mendrange::measure
+
+namespace eval ::post {}
+
+# raw files sit in the run folder that signoff names
+proc ::post::rundir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set, so the run folder is unknown"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# first plot of a raw file in the run folder
+proc ::post::plot {name} {
+    set plots [raw::read [file join [rundir] $name]]
+    return [lindex $plots 0]
+}
+
+proc ::post::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# exit non-zero with the message, so that the bench fails
+proc ::post::run {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,72 @@
+# mendrange
+
+mendrange is the photodiode front end of a wrist-worn pulse oximeter, as
+transistor-level IP on IHP SG13G2 at 1.2 V. It converts the 10 kHz LED
+carrier riding on 4 nA to 4 uA of ambient photocurrent into a voltage for the
+ADC, with a gain that rises as the ambient falls. It ports the adaptive
+current-to-voltage converter of "Wide-Dynamic-Range and High-Sensitivity
+Current-to-Voltage Converters" (section II) from 0.18 um to this kit.
+
+```
+ photodiode                                                         vdd
+     |                                                               |
+    pd ---> input_mirror --P1--> vgn: current_filter                 |
+            P0 diode, P2,         N1 diode + 22.9 pF, N2, N4         |
+            bypass leg (XP3)          |        |                     |
+               ^      |               v        |                     |
+               |      +----P2----> vout <------+ N2 drain            |
+               |                    |   ^                            |
+       vsh: level_follower <--vgn   |   | offset_servo (N7 into vgn, |
+       (I_N1 copy into the cube-    |   |   N5 out of vgn)           |
+        law diode stack)            v                                |
+                             output_buffer (5T, unity gain) ---> out, 1 pF
+ ibias (10 nA) ---> bias_reference ---vbp---> every PMOS bias finger
+```
+
+P0 carries the photocurrent, P1 copies 1/13 of it into the filter diode N1,
+and P2 copies it into the output node. The filter capacitor holds vgn at the
+logarithm of the DC current, so N2 sinks the DC part of P2's current and only
+the carrier is left at vout, where it meets N2's drain resistance and about
+130 fF. The bypass leg beside P0 takes r = (I_N1/I_k)^2 of P0's current, with
+the carrier in the same ratio, which keeps the N1 current between 0.25 nA and
+7 nA over the whole range. The servo holds the averaged vout at vgn against
+the mirrors' mismatch, and the buffer drives the sampling capacitor.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+| pd | input | photodiode cathode |
+| ibias | input | 10 nA reference, drawn out of the pin |
+| out | output | buffered output into a 1 pF sampling load |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`make run` converts a 10% carrier at 4 nA and 4 uA at the typical corner and
+prints the gain and THD (its `gain_4n` and `thd_4n` lines). `make check`
+runs what CI runs: the netlists from the xschem schematics, the Tcl
+measurement tests and the sign-off.
+
+The project needs `signoff`, the sign-off tool installed on the machine, as
+well as ngspice 45, xschem, Tcl 8.6 with tcllib and the IHP SG13G2 kit under
+PDK_ROOT. The last line of `signoff run` gives the verdict, and only
+SIGNOFF PASS is signed off. Until every row is met, the run ends in SIGNOFF
+OPEN and the open items stand in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | the six leaf cells |
+| spice/ | front_end, which wires the cells by hand |
+| benches/ | the ngspice benches and the bench photodiode; blocks/ holds block benches |
+| tcl/ | the carrier, THD, phase-margin and settling measurements, and the benches' post scripts |
+| tests/ | tcltest tests of the measurements, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures and longer runs |
