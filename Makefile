@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 ports_input_mirror := vdd vss pd vgn vout vsh vbp
 ports_level_follower := vss vgn vsh
 ports_current_filter := vdd vss vgn vout
-ports_offset_servo := vdd vss vout vgn pd vbp
+ports_offset_servo := vdd vss vout vgn vbp
 ports_output_buffer := vdd vss vp vn out vbp
 ports_bias_reference := vdd ibias vbp
 
@@ -57,8 +57,7 @@ run: netlists
 
 # servo margin and 4 uA rejection over the 30 mismatch samples
 servo_mc: netlists
-	signoff sim signoff/mendrange.toml stability --corner tt --samples 30
-	signoff sim signoff/mendrange.toml rejection --corner tt --samples 30
+	signoff sim runs/montecarlo.toml stability rejection --corner tt --samples 30
 
 # bypass law and P0's share at every corner
 mirror_law: netlists

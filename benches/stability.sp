@@ -24,7 +24,7 @@ xbias vdd ibias vbp bias_reference
 xmirror vdd 0 pd vgn vout vshload vbp input_mirror
 xfollow 0 vgn vshdrive level_follower
 xfilter vdd 0 vgn vout current_filter
-xservo vdd 0 vservo vgn pd vbp offset_servo
+xservo vdd 0 vservo vgn vbp offset_servo
 xbuffer vdd 0 vout vn out vbp output_buffer
 xwpd pd 0 cparasitic c=30f
 xwvgn vgn 0 cparasitic c=40f

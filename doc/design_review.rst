@@ -103,8 +103,15 @@ covers it. Runs named ``signoff run`` are the CI run of
        Hz, so the servo loop is unstable; slowing it enough makes start-up
        too slow.
      - Blocks servo stability or start-up
-     - See offset_servo in the datasheet.
-     - stability bench ``pm_servo``; startup bench
+     - The comparators run on 2.5 pA tails (ten minimum fingers in series
+       below a 25 pA mirror) into 8.1 pF of C_s each, after a 0.5 nA
+       averager, and N7 and N5 share a diode-degenerated tail copied from
+       N1. The loop crosses at 16 Hz with 80 degrees at 4 nA and at 14 Hz
+       with 89 degrees at 4 uA. C_s starts at vdd, so N7 and N5 start
+       balanced at power-up; no boost yet, so a die with 40% mismatch
+       starts in 27 to 96 ms.
+     - stability bench ``pm_servo``; startup bench; offset_servo block
+       bench; ``make servo_mc``
    * - S2
      - The bypass leg and its gate shifter form a fast loop that no row
        measured.

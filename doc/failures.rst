@@ -45,13 +45,17 @@ number. Fix: each case is written out in its own block of the deck.
 
 Bypass law across corners
 -------------------------
-The input_mirror block run shows P0 keeping 0.76 of the input at 4 nA at tt
-and 0.94 at ss_cold, but only 0.14 at ff_hot, and the N1 current reaching
-17 nA at 4 uA at ss_cold. Cause at ff_hot: the PMOS unit carries 0.17 nA at
-V_SG = 0, so the 39-finger leg conducts 6.7 nA with its gate at vdd, more
-than the whole 4 nA input. Cause at ss_cold: the leg reaches strong
-inversion at 4 uA, where its current no longer follows the exponential law.
-Not fixed yet; see the pending list.
+The input_mirror block run (``make mirror_law``) shows P0 keeping 0.76 of
+the input at 4 nA at tt and 0.94 at ss_cold, but only 0.14 at ff_hot, and
+the N1 current reaching 17 nA at 4 uA at ss_cold. At ff_hot and 4 nA the
+PMOS units run at a V_SG of 8 mV, so the three diode drops of the cube-law
+stack sum to less than the first follower's V_SG: z1 would have to sit above
+vdd, the bias fingers feeding the followers fall into triode, and the leg
+gate ends at 37 mV below vdd, further on than P0. At ss_cold and 4 uA the
+diode stack at 17 nA needs 1 V, so the level_follower copy is left with 90 mV
+and the leg nears strong inversion. A stacked leg and a weaker unit were
+tried (ff_hot share 0.25 at best, ss_cold rejection worse). Not fixed yet;
+the law needs its chain referred to a node with headroom at both ends.
 
 V_GS(N1) below 0.22 V at 4 nA
 -----------------------------
@@ -59,3 +63,60 @@ A w=0.3u l=0.13u unit at 0.25 nA has V_GS of 0.18 V at tt, 0.30 V at ss_cold
 and 0.05 V at ff_hot. Two stacked units reach 0.21 V at tt but double V_A to
 1.6 V, which the THD at 4 uA cannot take, and a source lift of 0.3 V gains
 only 45 mV. Not fixed yet.
+
+Servo margin of 29 degrees at 4 nA
+----------------------------------
+The first offset_servo (5 pA comparator tails, 5.4 pF of C_s, no
+degeneration in the trim pair) crossed at 78 Hz with 29 degrees at 4 nA.
+Cause: too much loop gain against the filter pole near 95 Hz. Fix: diode
+degeneration of N7 and N5, tails of ten minimum fingers in series (2.5 pA)
+and 8.1 pF of C_s per comparator. The loop now crosses at 16 Hz with 80
+degrees at 4 nA.
+
+Averager offset of 21 mV
+------------------------
+An NMOS follower as the vout averager ran its output device at V_DS equal
+to V_GS, about 40 mV, and added 21 mV of systematic offset. Fix: a
+differential pair with diode loads and 1.35 pF across the loads.
+
+Standing currents set by comparator offset
+------------------------------------------
+With N7 and N5 on tails of their own, the standing currents depended
+exponentially on the comparator offset times its gain. Fix: N7 and N5
+share one tail copied from N1.
+
+Carrier injected by a pd-gated tail
+-----------------------------------
+A servo tail copied from P1 through pd carries the full carrier into vgn in
+proportion to the correction. Fix: the tail copies N1 through vgn.
+
+Servo operating point failing
+-----------------------------
+The operating point failed (NaN, gmin and source stepping failing, pd at
+vdd) with the cap_cmim series resistor on the pA comparator outputs. Fix:
+the C_s units are connected with their series-resistor side on vdd.
+
+Start-up boost
+--------------
+A switched 100 pA boost with a timer made the two comparators' boosts
+oscillate against each other at start-up. A proportional boost started
+mismatched dice in 5 to 10 ms, but two of 30 mismatch samples stuck at
+about +200 mV, because its threshold node cannot rise above the averager's
+roof diode and its diode on the comparator outputs kept conducting. The
+boost was removed, so a die with 40% mismatch starts slowly (see the
+pending list).
+
+Bias filter against gate leakage
+--------------------------------
+A single long PMOS of about 200 MOhm as the vbp filter in bias_reference let
+the buffer tail run at 93 nA at ff_hot, because about 56 pA of PMOS gate
+leakage per 100 fingers flowed through it. Fix: three unit fingers biased
+from a second diode, about 17 MOhm; the drop is 1.9 mV at ff_hot.
+
+xschem exit status and the kit's start-up file
+----------------------------------------------
+xschem exited with status 10 but wrote a netlist when a net touched only
+input pins, and the IHP xschemrc failed with the machine's PDK=sky130A.
+Fix: every net has a driver, and the Makefile sets PDK=ihp-sg13g2 for
+xschem. The kit symbols print m=1 on every device, so every instance
+carries its own format line without m.

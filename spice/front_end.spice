@@ -4,7 +4,7 @@ xbias vdd ibias vbp bias_reference
 xmirror vdd vss pd vgn vout vsh vbp input_mirror
 xfollow vss vgn vsh level_follower
 xfilter vdd vss vgn vout current_filter
-xservo vdd vss vout vgn pd vbp offset_servo
+xservo vdd vss vout vgn vbp offset_servo
 xbuffer vdd vss vout out out vbp output_buffer
 
 * estimated wire loads of the long nets
