@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # netlists
 
 # Port order of every leaf cell, as front_end wires them. A cell without a list fails.
-ports_input_mirror := vdd vss pd vgn vout vsh vbp
+ports_input_mirror := vdd vss pd vgn vout vsh vbp legdrive leggate
 ports_level_follower := vss vgn vsh
 ports_current_filter := vdd vss vgn vout
 ports_offset_servo := vdd vss vout vgn vbp
@@ -64,3 +64,10 @@ mirror_law: netlists
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/mendrange.toml mirror_law --corner $$corner || exit 1; \
 	done
+
+# datasheet plot of the function run at tt; needs gnuplot
+.PHONY: plots
+plots: netlists
+	signoff sim signoff/mendrange.toml function --corner tt --out build/plots
+	tclsh doc/plots/plots.tcl build/plots/spec/function/tt/function.raw build/plots
+	cp build/plots/function.png doc/function.png

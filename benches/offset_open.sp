@@ -16,7 +16,7 @@ vlight light 0 dc 0.1
 xpd pd 0 light photodiode ishot=100n
 
 xbias vdd ibias vbp bias_reference
-xmirror vdd 0 pd vgn vout vsh vbp input_mirror
+xmirror vdd 0 pd vgn vout vsh vbp leg leg input_mirror
 xfollow 0 vgn vsh level_follower
 xfilter vdd 0 vgn vout current_filter
 xbuffer vdd 0 vout out out vbp output_buffer

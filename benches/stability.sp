@@ -1,8 +1,9 @@
 * stability: loop gains of the bypass loop, the servo and the buffer
 * The cells are wired here as in front_end, with each loop opened for AC
-* at a port between cells: vsh (bypass loop, Middlebrook's voltage and
-* current injection), the servo's vout input and the buffer's inverting
-* input (voltage injection into a gate).
+* at a port: vsh (bypass loop, Middlebrook's voltage and current
+* injection), the leg gate (the leg's local loop through the coupling
+* capacitors), the servo's vout input and the buffer's inverting input
+* (voltage injection into a gate).
 .include benches/photodiode.spice
 
 .param idc=4n
@@ -21,7 +22,7 @@ vlight light 0 dc {idc * 1e6}
 xpd pd 0 light photodiode ishot={idc}
 
 xbias vdd ibias vbp bias_reference
-xmirror vdd 0 pd vgn vout vshload vbp input_mirror
+xmirror vdd 0 pd vgn vout vshload vbp legdrive leggate input_mirror
 xfollow 0 vgn vshdrive level_follower
 xfilter vdd 0 vgn vout current_filter
 xservo vdd 0 vservo vgn vbp offset_servo
@@ -35,6 +36,7 @@ xwvsh vshload 0 cparasitic c=10f
 vinput vshload vshmid dc 0 ac 0
 vsense vshmid vshdrive dc 0
 iinput 0 vshmid dc 0 ac 0
+vleg leggate legdrive dc 0 ac 0
 vservo vservo vout dc 0 ac 0
 vbuffer vn out dc 0 ac 0
 
@@ -56,6 +58,11 @@ let ti = i(vsense) / (-i(vinput))
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 write loop_input_4n.raw loop
 alter @iinput[acmag] = 0
+alter @vleg[acmag] = 1
+ac dec 20 10m 1g
+let loop = -v(legdrive) / v(leggate)
+write loop_leg_4n.raw loop
+alter @vleg[acmag] = 0
 alter @vservo[acmag] = 1
 ac dec 20 10m 1g
 let loop = -v(vout) / v(vservo)
@@ -82,6 +89,11 @@ let ti = i(vsense) / (-i(vinput))
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 write loop_input_4u.raw loop
 alter @iinput[acmag] = 0
+alter @vleg[acmag] = 1
+ac dec 20 10m 1g
+let loop = -v(legdrive) / v(leggate)
+write loop_leg_4u.raw loop
+alter @vleg[acmag] = 0
 alter @vservo[acmag] = 1
 ac dec 20 10m 1g
 let loop = -v(vout) / v(vservo)

@@ -117,10 +117,13 @@ covers it. Runs named ``signoff run`` are the CI run of
        measured.
      - Could oscillate at 4 uA
      - The leg gate takes its DC from the cube-law path, which starts at
-       vgn and not at pd, and its AC from pd through 5.4 pF, so there is no
-       shifter pole inside a fast loop; above the coupling corner the leg
-       acts as a diode beside P0. The bypass loop itself, opened at vsh,
-       had 23 degrees at 4 uA with a 2.7 pF coupling and a 2.5 nA follower,
-       and has 58 degrees with 5.4 pF and 0.5 nA.
-     - stability bench ``pm_input`` (opened at vsh); the margin at the leg
-       gate is not measured yet (pending)
+       vgn and not at pd, and its AC from pd through 5.4 pF, so no shifter
+       pole sits inside the fast loop; above the coupling corner the leg
+       acts as a diode beside P0. Opened at the leg gate, the leg's loop
+       has a gain of 73 at 4 uA and crosses at 28 MHz with 100 degrees at
+       every corner. The bypass loop opened at vsh had 23 degrees at 4 uA
+       with a 2.7 pF coupling and a 2.5 nA follower, and has 58 degrees
+       with 5.4 pF and 0.5 nA.
+     - stability bench ``pm_input``, the worse of the loops opened at vsh
+       and at the leg gate (input_mirror brings the leg gate out apart from
+       its drive for this)

@@ -1,7 +1,7 @@
 * mendrange front end: the six leaf cells wired by hand
 .subckt front_end vdd vss pd ibias out
 xbias vdd ibias vbp bias_reference
-xmirror vdd vss pd vgn vout vsh vbp input_mirror
+xmirror vdd vss pd vgn vout vsh vbp leg leg input_mirror
 xfollow vss vgn vsh level_follower
 xfilter vdd vss vgn vout current_filter
 xservo vdd vss vout vgn vbp offset_servo

@@ -35,6 +35,10 @@ C {opin.sym} -320 -160 0 0 {name=p4 lab=vgn}
 C {opin.sym} -320 -120 0 0 {name=p5 lab=vout}
 C {iopin.sym} -320 -80 0 0 {name=p6 lab=vsh}
 C {ipin.sym} -300 -40 0 0 {name=p7 lab=vbp}
+C {iopin.sym} -320 0 0 0 {name=p8 lab=legdrive}
+C {ipin.sym} -300 40 0 0 {name=p9 lab=leggate}
+T {The leg gate and its drive are separate ports, tied in front_end,
+so that a bench can open the leg's local loop between them.} -340 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -240 0 0 {name=P0
 l=0.5u
 w=13u
@@ -82,7 +86,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 C {lab_pin.sym} 900 -270 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 900 -240 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 900 -210 0 1 {name=l15 lab=pd}
-C {lab_pin.sym} 860 -240 0 0 {name=l16 lab=g}
+C {lab_pin.sym} 860 -240 0 0 {name=l16 lab=leggate}
 C {sg13g2_pr/cap_cmim.sym} 1180 -240 0 0 {name=C1
 model=cap_cmim
 w=30u
@@ -91,7 +95,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1180 -270 0 0 {name=l17 lab=pd}
-C {lab_pin.sym} 1180 -210 0 0 {name=l18 lab=g}
+C {lab_pin.sym} 1180 -210 0 0 {name=l18 lab=legdrive}
 C {sg13g2_pr/cap_cmim.sym} 1320 -240 0 0 {name=C2
 model=cap_cmim
 w=30u
@@ -100,7 +104,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1320 -270 0 0 {name=l19 lab=pd}
-C {lab_pin.sym} 1320 -210 0 0 {name=l20 lab=g}
+C {lab_pin.sym} 1320 -210 0 0 {name=l20 lab=legdrive}
 C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=C3
 model=cap_cmim
 w=30u
@@ -109,7 +113,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1460 -270 0 0 {name=l21 lab=pd}
-C {lab_pin.sym} 1460 -210 0 0 {name=l22 lab=g}
+C {lab_pin.sym} 1460 -210 0 0 {name=l22 lab=legdrive}
 C {sg13g2_pr/cap_cmim.sym} 1600 -240 0 0 {name=C4
 model=cap_cmim
 w=30u
@@ -118,7 +122,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1600 -270 0 0 {name=l23 lab=pd}
-C {lab_pin.sym} 1600 -210 0 0 {name=l24 lab=g}
+C {lab_pin.sym} 1600 -210 0 0 {name=l24 lab=legdrive}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 100 0 0 {name=D1
 l=0.5u
 w=1u
@@ -189,7 +193,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {lab_pin.sym} 600 70 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 600 100 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 600 130 0 1 {name=l47 lab=g}
+C {lab_pin.sym} 600 130 0 1 {name=l47 lab=legdrive}
 C {lab_pin.sym} 560 100 0 0 {name=l48 lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 220 0 0 {name=F2
 l=0.5u
@@ -199,7 +203,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {lab_pin.sym} 600 190 0 1 {name=l49 lab=g}
-C {lab_pin.sym} 600 220 0 1 {name=l50 lab=g}
+C {lab_pin.sym} 600 190 0 1 {name=l49 lab=legdrive}
+C {lab_pin.sym} 600 220 0 1 {name=l50 lab=legdrive}
 C {lab_pin.sym} 600 250 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 560 220 0 0 {name=l52 lab=z1}

@@ -10,12 +10,15 @@ proc margin {name} {
     return [dict get $result pm]
 }
 
+# pm_input is the worse of the bypass loop at vsh and the leg's local loop
 post::run {
-    foreach loop {input servo buffer} {
+    foreach {figure loops} {input {input leg} servo servo buffer buffer} {
         set margins {}
-        foreach level {4n 4u} {
-            lappend margins [margin loop_${loop}_$level]
+        foreach loop $loops {
+            foreach level {4n 4u} {
+                lappend margins [margin loop_${loop}_$level]
+            }
         }
-        post::figure pm_$loop [measure::worst $margins min]
+        post::figure pm_$figure [measure::worst $margins min]
     }
 }

@@ -62,7 +62,7 @@ samples at tt.
 | supply (tt only) | at most 500 nA | 80.8 | | | met |
 | function_typical (tt only) | at least 4 mV | 25.2 | | | met |
 | function | at least 4 mV | 25.2 | 29.0 | 0.77 | pending (ff_hot) |
-| stability_input | at least 45 deg | 58.0 | 76.9 | 52.7 | met |
+| stability_input | at least 45 deg | 58.0 | 76.9 | 52.7 | met (worse of vsh and leg gate) |
 | stability_servo | at least 45 deg | 80.1 | 84.6 | 92.9 | met |
 | stability_buffer | at least 45 deg | 89.5 | 89.6 | 91.1 | met |
 | startup | at most 20 ms | 4.1 | 3.8 | 18.1 | met |
