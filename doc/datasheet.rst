@@ -76,7 +76,7 @@ Blocks
      - one copy of N1 on vgn that draws I_N1 out of the diode stack
      - I_N1
    * - current_filter
-     - N1, N2 (13 units), N4, 17 cap_cmim units (22.9 pF), 96 fF at vout
+     - N1, N2 (13 units), N4 fast charge, N6 fast pull-down, 17 cap_cmim units (22.9 pF), 96 fF at vout
      - signal path
    * - offset_servo
      - 0.5 nA averager, two 5T comparators on 2.5 pA tails with 8.1 pF each, a shared-tail trim pair copied from N1

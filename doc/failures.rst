@@ -31,6 +31,16 @@ swing between 24 mV and 0.57 V for milliseconds after the step from 4 nA to
 kicking vgn on each swing. Fix: the capacitor was removed in favour of the
 coupling corner.
 
+Output held at ground after a step up
+-------------------------------------
+The first function plot showed vout near ground for 1.3 ms after the step
+from 4 nA to 100 nA. Cause: N4 charges vgn past its final level while vout
+is high, and only N1's small excess current pulls it back. Fix: N6, a
+minimum-size NMOS diode from vgn into vout, the fast pull-down of the
+published design; the time near ground is now about 0.8 ms, start-up at
+4 nA 2.9 ms instead of 4.1 ms, and the 40 nA to 4 nA step 7.3 ms instead
+of 8.5 ms.
+
 Transient started from zero
 ---------------------------
 An early carrier run used ``uic``, so every node started at 0 V and vout

@@ -225,3 +225,18 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1500 -30 0 0 {name=l17 lab=vout}
 C {lab_pin.sym} 1500 30 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=N6
+l=0.13u
+w=0.15u
+ng=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {lab_pin.sym} 780 -30 0 1 {name=l60 lab=vgn}
+C {lab_pin.sym} 780 0 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 780 30 0 1 {name=l62 lab=vout}
+C {lab_pin.sym} 740 0 0 0 {name=l63 lab=vgn}
+T {fast pull-down of vgn
+into vout after a step up;
+minimum size, as N4} 820 -60 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ Current-to-Voltage Converters" (section II) from 0.18 um to this kit.
  photodiode                                                         vdd
      |                                                               |
     pd ---> input_mirror --P1--> vgn: current_filter                 |
-            P0 diode, P2,         N1 diode + 22.9 pF, N2, N4         |
+            P0 diode, P2,         N1 diode + 22.9 pF, N2, N4, N6     |
             bypass leg (XP3)          |        |                     |
                ^      |               v        |                     |
                |      +----P2----> vout <------+ N2 drain            |
@@ -31,6 +31,14 @@ the carrier is left at vout, where it meets N2's drain resistance and about
 the carrier in the same ratio, which keeps the N1 current between 0.25 nA and
 7 nA over the whole range. The servo holds the averaged vout at vgn against
 the mirrors' mismatch, and the buffer drives the sampling capacitor.
+
+![function run](doc/function.png)
+
+The plot is the function bench at tt on the schematic netlists (`make
+plots`): the output carrier through 4 nA, 100 nA and 4 uA. After each step
+up, the fast-charge device N4 overshoots vgn and the output sits near ground
+for about 0.8 ms at 100 nA and 0.3 ms at 4 uA, until N6 and N1 have pulled
+vgn back.
 
 ## Ports
 
@@ -65,6 +73,7 @@ samples at tt.
 | stability_input | at least 45 deg | 58.0 | 76.9 | 52.7 | met (worse of vsh and leg gate) |
 | stability_servo | at least 45 deg | 80.1 | 84.6 | 92.9 | met |
 | stability_buffer | at least 45 deg | 89.5 | 89.6 | 91.1 | met |
+| stability_leg (own row) | at least 45 deg | 99.7 | 101.6 | 100.8 | met |
 | startup | at most 20 ms | 4.1 | 3.8 | 18.1 | met |
 | model_agreement | at most 1.5 dB | | | | pending (no model) |
 | model_gain_4n | at least 20 mV/nA | | | | pending (no model) |
