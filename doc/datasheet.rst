@@ -25,13 +25,13 @@ vout over the last millisecond of each run.
    * - tt
      - 4 nA
      - 180
-     - 125
-     - 231
+     - 126
+     - 232
    * - tt
      - 4 uA
      - 296
-     - 157
-     - 433
+     - 158
+     - 434
    * - ss_cold
      - 4 nA
      - 310
@@ -44,16 +44,16 @@ vout over the last millisecond of each run.
      - 580
    * - ff_hot
      - 4 nA
-     - 56
-     - 35
-     - 40
+     - 55
+     - 37
+     - 42
    * - ff_hot
      - 4 uA
      - 158
-     - 64
-     - 251
+     - 69
+     - 258
 
-At ff_hot the window is closed: vgn at 4 nA sits at 56 mV and the carrier
+At ff_hot the window is closed: vgn at 4 nA sits at 55 mV and the carrier
 at vout is lost (see the pending list). At ss_cold and 4 uA the peak of
 580 mV stays inside the buffer's input range, which reaches 0.74 V at
 1.08 V and 0 C.
@@ -84,6 +84,34 @@ Blocks
    * - output_buffer
      - 5T OTA, PMOS pair in its own well, 50 nA tail
      - 54 nA
+
+Cell ports
+----------
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+     - Note
+   * - bias_reference
+     - vdd ibias vbp
+     -
+   * - input_mirror
+     - vdd vss pd vgn vout vsh vbp legdrive leggate
+     - the leg gate and its drive are tied in front_end; the stability
+       bench opens the leg's loop between them
+   * - level_follower
+     - vss vgn vsh
+     - a copy of N1, so it needs neither vdd nor vbp
+   * - current_filter
+     - vdd vss vgn vout
+     -
+   * - offset_servo
+     - vdd vss vout vgn vbp
+     - the trim currents are copied from N1 through vgn, not from P1
+   * - output_buffer
+     - vdd vss vp vn out vbp
+     - front_end ties vn to out; the stability bench opens the loop there
 
 Changes from the published design
 ---------------------------------

@@ -56,7 +56,7 @@ number. Fix: each case is written out in its own block of the deck.
 Bypass law across corners
 -------------------------
 The input_mirror block run (``make mirror_law``) shows P0 keeping 0.76 of
-the input at 4 nA at tt and 0.94 at ss_cold, but only 0.14 at ff_hot, and
+the input at 4 nA at tt and 0.94 at ss_cold, but only 0.15 at ff_hot, and
 the N1 current reaching 17 nA at 4 uA at ss_cold. At ff_hot and 4 nA the
 PMOS units run at a V_SG of 8 mV, so the three diode drops of the cube-law
 stack sum to less than the first follower's V_SG: z1 would have to sit above

@@ -31,9 +31,9 @@ and prints the N1 current, the leg's ratio r and P0's share of the input.
      - 0.30
      - 0.065
      - 0.94
-     - 0.32
-     - 6.4
-     - 0.14
+     - 0.28
+     - 5.5
+     - 0.15
    * - 40 nA
      - 0.96
      - 2.3
@@ -41,9 +41,9 @@ and prints the N1 current, the leg's ratio r and P0's share of the input.
      - 1.7
      - 0.84
      - 0.54
-     - 0.61
-     - 7.5
-     - 0.12
+     - 0.60
+     - 6.9
+     - 0.13
    * - 400 nA
      - 2.7
      - 11.0
@@ -52,8 +52,8 @@ and prints the N1 current, the leg's ratio r and P0's share of the input.
      - 4.6
      - 0.18
      - 1.5
-     - 22.8
-     - 0.042
+     - 22.4
+     - 0.043
    * - 4 uA
      - 7.2
      - 43.0
@@ -62,7 +62,7 @@ and prints the N1 current, the leg's ratio r and P0's share of the input.
      - 17.6
      - 0.054
      - 4.0
-     - 82.4
+     - 82.1
      - 0.012
    * - 20 uA
      - 17.6
@@ -95,19 +95,19 @@ fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``).
      - Limit
      - Samples outside
    * - pm_servo, worst of 4 nA and 4 uA (deg)
-     - 71.9
-     - 84.6
-     - 90.9
+     - 71.5
+     - 85.9
+     - 93.8
      - at least 45
      - 0 of 30
    * - rejection at 4 uA (dB)
-     - 5.9
-     - 15.1
-     - 24.4
+     - 5.8
+     - 15.3
+     - 23.8
      - at least 14
      - 11 of 30
 
-The servo holds its margin on every sample. The rejection at 4 uA does
+The servo keeps at least 71 degrees on every sample. The rejection at 4 uA does
 not: with single minimum-size units for N1 and its level_follower copy,
 the copy's error enters the cube law three times, and the N1 current at
 4 uA spreads with it. This stays open with the bypass law.

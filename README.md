@@ -60,33 +60,33 @@ samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_4n | at least 20 mV/nA | 63.8 | 73.4 | 1.95 | pending (ff_hot) |
+| gain_4n | at least 20 mV/nA | 63.7 | 73.3 | 1.94 | pending (ff_hot) |
 | gain_ratio | at least 40 dB | 51.6 | 52.0 | 23.7 | pending (ff_hot) |
-| thd_4n | at most 5 % | 1.44 | 1.50 | 2.93 | met |
-| thd_4u | at most 5 % | 1.80 | 3.65 | 12.8 | pending (ff_hot) |
-| rejection | at least 14 dB | 16.4 | 9.54 | 19.1 | pending (ss_cold) |
-| offset | within 40 mV | -28.0 to +26.2 | | | met |
-| noise | at most 150 fA/rtHz | 113 | 114 | 450 | pending (ff_hot) |
+| thd_4n | at most 5 % | 1.41 | 1.50 | 2.85 | met |
+| thd_4u | at most 5 % | 1.81 | 3.65 | 12.4 | pending (ff_hot) |
+| rejection | at least 14 dB | 16.4 | 9.54 | 17.9 | pending (ss_cold) |
+| offset | within 40 mV | -18.8 to +26.9 | | | met |
+| noise | at most 150 fA/rtHz | 113 | 114 | 449 | pending (ff_hot) |
 | supply (tt only) | at most 500 nA | 80.8 | | | met |
-| function_typical (tt only) | at least 4 mV | 25.2 | | | met |
-| function | at least 4 mV | 25.2 | 29.0 | 0.77 | pending (ff_hot) |
-| stability_input | at least 45 deg | 58.0 | 76.9 | 52.7 | met (worse of vsh and leg gate) |
-| stability_servo | at least 45 deg | 80.1 | 84.6 | 92.9 | met |
+| function_typical (tt only) | at least 4 mV | 25.1 | | | met |
+| function | at least 4 mV | 25.1 | 28.9 | 0.77 | pending (ff_hot) |
+| stability_input | at least 45 deg | 58.0 | 76.9 | 55.4 | met (worse of vsh and leg gate) |
+| stability_servo | at least 45 deg | 80.8 | 84.6 | 94.0 | met |
 | stability_buffer | at least 45 deg | 89.5 | 89.6 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 99.7 | 101.6 | 100.8 | met |
-| startup | at most 20 ms | 4.1 | 3.8 | 18.1 | met |
+| startup | at most 20 ms | 2.9 | 3.2 | 14.8 | met |
 | model_agreement | at most 1.5 dB | | | | pending (no model) |
 | model_gain_4n | at least 20 mV/nA | | | | pending (no model) |
-| offset_open (stretch) | reported | -571 to +578 | | | reported |
-| step_down (stretch) | at most 5 ms | 8.5 | 6.4 | 9.3 | missed |
-| rejection_20u (stretch) | at least 14 dB | 9.26 | 2.51 | 13.3 | missed |
+| offset_open (stretch) | reported | -530 to +557 | | | reported |
+| step_down (stretch) | at most 5 ms | 7.3 | 5.3 | 3.5 | missed |
+| rejection_20u (stretch) | at least 14 dB | 9.26 | 2.51 | 12.8 | missed |
 
 Every row is met at tt except the two model rows. The fast-hot corner loses
 the 4 nA conversion because the PMOS units conduct 0.17 nA at V_SG = 0 at
 70 C, and the slow-cold corner loses rejection at 4 uA because the bypass
 law runs out of headroom; `signoff/pending` gives each reason. The longer
 runs outside CI are in doc/runs.rst: over mismatch the servo keeps at least
-72 degrees of margin, but the 4 uA rejection falls below 14 dB on 11 of 30
+71 degrees of margin, but the 4 uA rejection falls below 14 dB on 11 of 30
 samples.
 
 ## Use
