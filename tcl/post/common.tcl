@@ -25,6 +25,24 @@ proc ::post::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# distance of a carrier amplitude from its final value, in dB
+proc ::post::db_from {amplitude final} {
+    if {$amplitude <= 0} {
+        return 1e9
+    }
+    return [expr {abs(20.0 * log10($amplitude / $final))}]
+}
+
+# settling time in ms from per-period starts and in-band flags, printed
+# with the run's name; five periods in band close it
+proc ::post::settled {name starts oks tend tref} {
+    set result [measure::settle $starts $oks 5 $tend $tref]
+    set ms [expr {1000.0 * [dict get $result time]}]
+    figure settle_${name}_ms $ms
+    figure settled_$name [dict get $result settled]
+    return $ms
+}
+
 # exit non-zero with the message, so that the bench fails
 proc ::post::run {body} {
     if {[catch {uplevel 1 $body} message]} {

@@ -17,15 +17,10 @@ proc settling {name} {
     foreach o $out v $vout g $vgn {
         lassign $o start - amplitude
         set level [expr {abs([lindex $v 1] - [lindex $g 1])}]
-        set db [expr {$amplitude > 0 ? abs(20.0 * log10($amplitude / $final)) : 1e9}]
         lappend starts $start
-        lappend oks [expr {$level <= 0.040 && $db <= 1.0}]
+        lappend oks [expr {$level <= 0.040 && [post::db_from $amplitude $final] <= 1.0}]
     }
-    set result [measure::settle $starts $oks 5 [lindex $t end] 0.0]
-    set ms [expr {1000.0 * [dict get $result time]}]
-    post::figure settle_${name}_ms $ms
-    post::figure settled_$name [dict get $result settled]
-    return $ms
+    return [post::settled $name $starts $oks [lindex $t end] 0.0]
 }
 
 post::run {

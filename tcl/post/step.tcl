@@ -15,15 +15,11 @@ proc settling {name} {
     set oks {}
     foreach o $out {
         lassign $o start level amplitude
-        set db [expr {$amplitude > 0 ? abs(20.0 * log10($amplitude / $final_amplitude)) : 1e9}]
+        set close [expr {abs($level - $final_level) <= 0.010}]
         lappend starts $start
-        lappend oks [expr {abs($level - $final_level) <= 0.010 && $db <= 1.0}]
+        lappend oks [expr {$close && [post::db_from $amplitude $final_amplitude] <= 1.0}]
     }
-    set result [measure::settle $starts $oks 5 [lindex $t end] $::edge]
-    set ms [expr {1000.0 * [dict get $result time]}]
-    post::figure settle_${name}_ms $ms
-    post::figure settled_$name [dict get $result settled]
-    return $ms
+    return [post::settled $name $starts $oks [lindex $t end] $::edge]
 }
 
 post::run {
