@@ -28,8 +28,8 @@ and P2 copies it into the output node. The filter capacitor holds vgn at the
 logarithm of the DC current, so N2 sinks the DC part of P2's current and only
 the carrier is left at vout, where it meets N2's drain resistance and about
 130 fF. The bypass leg beside P0 takes r = (I_N1/I_k)^2 of P0's current, with
-the carrier in the same ratio, which keeps the N1 current between 0.25 nA and
-7 nA over the whole range. The servo holds the averaged vout at vgn against
+the carrier in the same ratio, which at tt keeps the N1 current between 0.25 nA
+and 7.2 nA from 4 nA to 4 uA. The servo holds the averaged vout at vgn against
 the mirrors' mismatch, and the buffer drives the sampling capacitor.
 
 ![function run](doc/function.png)
@@ -112,4 +112,4 @@ OPEN and the open items stand in `signoff/pending`, which CI prints.
 | tcl/ | the carrier, THD, phase-margin and settling measurements, and the benches' post scripts |
 | tests/ | tcltest tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and longer runs |
+| doc/ | datasheet, design review, design failures and longer runs |
