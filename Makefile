@@ -40,7 +40,7 @@ build/netlists/%.spice: xschem/%.sch
 
 # checks
 
-.PHONY: check test run servo_mc mirror_law
+.PHONY: check test run servo_mc mirror_law servo_block
 
 # what CI runs
 check: netlists test
@@ -64,6 +64,10 @@ mirror_law: netlists
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/mendrange.toml mirror_law --corner $$corner || exit 1; \
 	done
+
+# the servo beside a bare core, against deliberate mismatch, at tt
+servo_block: netlists
+	signoff sim signoff/mendrange.toml servo_block --corner tt
 
 # datasheet plot of the function run at tt; needs gnuplot
 .PHONY: plots

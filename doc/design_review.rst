@@ -95,8 +95,10 @@ covers it. Runs named ``signoff run`` are the CI run of
      - N7 as a follower on vgn costs rejection, and long NMOS on vgn leak
        more than N1 carries.
      - Blocks rejection or the 4 nA operating point
-     - N7 and N5 deliver through high-impedance drains, and every device on
-       vgn is a minimum-length unit or a gate.
+     - N7 and N5 deliver through high-impedance drains. Every NMOS with a
+       drain or source on vgn (N1, N4, N6, N5) is a minimum-length unit; the
+       servo's PMOS mirror drain into vgn leaks 82 pA at ff_hot only while
+       the trim is steered fully one way.
      - rejection bench; offset bench at every corner
    * - S1
      - A 1 nA comparator tail with 1 pF gives a gain-bandwidth of kHz, not
@@ -108,10 +110,10 @@ covers it. Runs named ``signoff run`` are the CI run of
        averager, and N7 and N5 share a diode-degenerated tail copied from
        N1. The loop crosses at 16 Hz with 80 degrees at 4 nA and at 14 Hz
        with 89 degrees at 4 uA. C_s starts at vdd, so N7 and N5 start
-       balanced at power-up; no boost yet, so a die with 40% mismatch
-       starts in 27 to 96 ms.
-     - stability bench ``pm_servo``; startup bench; offset_servo block
-       bench; ``make servo_mc``
+       balanced at power-up; no boost yet, so a die with a 40% mismatch
+       current started in 27 to 96 ms in block runs.
+     - stability bench ``pm_servo``; startup bench; ``make servo_block``;
+       ``make servo_mc``
    * - S2
      - The bypass leg and its gate shifter form a fast loop that no row
        measured.

@@ -111,3 +111,36 @@ The servo keeps at least 71 degrees on every sample. The rejection at 4 uA does
 not: with single minimum-size units for N1 and its level_follower copy,
 the copy's error enters the cube law three times, and the N1 current at
 4 uA spreads with it. This stays open with the bypass law.
+
+Servo beside a bare core
+------------------------
+``make servo_block`` runs the offset_servo block bench at tt: two copies of
+the core from the same photodiode current, one with the servo and one
+without, a deliberate mismatch current into vout, the servo loop opened at
+its vout input, and a start-up from a 100 us supply ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4 nA
+     - 4 uA
+   * - loop gain at DC, crossing, margin
+     - 22, 15.5 Hz, 80.9 deg
+     - 221, 13.8 Hz, 88.6 deg
+   * - gain with and without the servo (mV/nA)
+     - 71.3 and 72.1
+     - 0.173 and 0.173
+   * - THD at 10% with and without the servo (%)
+     - 0.52 and 0.53
+     - 0.78 and 0.78
+   * - rejection with and without the servo (dB)
+     - 44.2 and 44.3
+     - 16.5 and 16.5
+
+A mismatch current of 20% and 40% of P2's current, either sign, leaves
+0.78 mV at 100 nA and 0.86 mV at 4 nA. The servo draws 2.8 nA at 4 nA, and
+the start-up at 4 nA settles in 2.7 ms on a nominal die. Block runs with a
+40% mismatch current during start-up, made while the servo was designed and
+not kept as a bench, settled in 27 ms (+40%) and 96 ms (-40%), because the
+comparators slew on 2.5 pA with no boost.

@@ -111,121 +111,52 @@ let idd_servo = (i(vsupply_b) - i(vsupply_a)) * 1e9
 echo "idd_servo_4n = $&idd_servo"
 destroy all
 
-* loop gain at 4 nA and 4 uA, both written to servo_loop.raw
+* loop gain at 4 nA and 4 uA
 alterparam lbreak = 1e12
 alterparam cinject = 1
-foreach level 4e-9 4e-6
-  alterparam idc = $level
-  reset
-  op
-  ac dec 40 0.01 100k
-  let loop = -v(vout_a) / v(sense)
-  let closed = loop / (1 + loop)
-  let magnitude = abs(loop)
-  let phase = 180 / pi * cph(loop)
-  let dc_gain = magnitude[0]
-  let peak = vecmax(magnitude)
-  * a loop that stays below 1 is printed as 180 degrees with its peak
-  if peak lt 1
-    let crossing = 0
-    let margin = 180
-  else
-    meas ac crossing when magnitude=1 fall=1
-    meas ac phase_at find phase at=$&crossing
-    let margin = 180 + phase_at
-  end
-  echo "loop at $level A: DC gain $&dc_gain, peak $&peak, crossing $&crossing Hz, margin $&margin degrees"
-  if $level = 4e-9
-    let loop_4n = loop
-    let closed_4n = closed
-    echo "pm_servo_4n = $&margin"
-    echo "fc_servo_4n = $&crossing"
-    write servo_loop.raw loop_4n closed_4n
-  else
-    let loop_4u = loop
-    let closed_4u = closed
-    echo "pm_servo_4u = $&margin"
-    echo "fc_servo_4u = $&crossing"
-    set appendwrite
-    write servo_loop.raw loop_4u closed_4u
-    unset appendwrite
-  end
-  destroy all
-end
+
+alterparam idc = 4e-9
+reset
+op
+ac dec 40 0.01 100k
+let loop = -v(vout_a) / v(sense)
+write servo_loop_4n.raw loop
+destroy all
+
+alterparam idc = 4e-6
+reset
+op
+ac dec 40 0.01 100k
+let loop = -v(vout_a) / v(sense)
+write servo_loop_4u.raw loop
+destroy all
+
 alterparam lbreak = 1n
 alterparam cinject = 1e-18
 
-* carrier at 10%: gain, THD and rejection over 20 periods, with and without the servo
+* carrier at 10%, the last 20 periods, with and without the servo
 alterparam depth = 0.1
-foreach level 4e-9 4e-6
-  alterparam idc = $level
-  reset
-  op
-  tran 1u 8m 6m 1u
-  linearize v(vout_a) v(vout_b) v(vgn_a) v(vgn_b) v(pd_a) v(pd_b)
-  let w = 2 * pi * 10k
-  let a1 = 2 * sqrt(mean(v(vout_a) * cos(w * time)) ^ 2 + mean(v(vout_a) * sin(w * time)) ^ 2)
-  let b1 = 2 * sqrt(mean(v(vout_b) * cos(w * time)) ^ 2 + mean(v(vout_b) * sin(w * time)) ^ 2)
-  let ha = 0
-  let hb = 0
-  let k = 2
-  while k le 10
-    let ha = ha + 4 * (mean(v(vout_a) * cos(k * w * time)) ^ 2 + mean(v(vout_a) * sin(k * w * time)) ^ 2)
-    let hb = hb + 4 * (mean(v(vout_b) * cos(k * w * time)) ^ 2 + mean(v(vout_b) * sin(k * w * time)) ^ 2)
-    let k = k + 1
-  end
-  let gain_servo = a1 / ($level * 0.1) * 1e-6
-  let gain_bare = b1 / ($level * 0.1) * 1e-6
-  let thd_servo = sqrt(ha) / a1 * 100
-  let thd_bare = sqrt(hb) / b1 * 100
-  let offset_carrier = mean(v(vout_a) - v(vgn_a)) * 1000
-  let pa = sqrt(mean(v(pd_a) * cos(w * time)) ^ 2 + mean(v(pd_a) * sin(w * time)) ^ 2)
-  let ga = sqrt(mean(v(vgn_a) * cos(w * time)) ^ 2 + mean(v(vgn_a) * sin(w * time)) ^ 2)
-  let pb = sqrt(mean(v(pd_b) * cos(w * time)) ^ 2 + mean(v(pd_b) * sin(w * time)) ^ 2)
-  let gb = sqrt(mean(v(vgn_b) * cos(w * time)) ^ 2 + mean(v(vgn_b) * sin(w * time)) ^ 2)
-  let rejection_servo = 20 * log10(pa / ga)
-  let rejection_bare = 20 * log10(pb / gb)
-  if $level = 4e-9
-    echo "gain_4n_servo = $&gain_servo"
-    echo "gain_4n_bare = $&gain_bare"
-    echo "thd_4n_servo = $&thd_servo"
-    echo "thd_4n_bare = $&thd_bare"
-    echo "offset_carrier_4n = $&offset_carrier"
-    echo "rejection_4n_servo = $&rejection_servo"
-    echo "rejection_4n_bare = $&rejection_bare"
-  else
-    echo "gain_4u_servo = $&gain_servo"
-    echo "gain_4u_bare = $&gain_bare"
-    echo "thd_4u_servo = $&thd_servo"
-    echo "thd_4u_bare = $&thd_bare"
-    echo "offset_carrier_4u = $&offset_carrier"
-    echo "rejection_4u_servo = $&rejection_servo"
-    echo "rejection_4u_bare = $&rejection_bare"
-  end
-  destroy all
-end
 
-* start-up from a 100 us supply ramp at 4 nA with the carrier on. The
-* error is averaged over each carrier period from a running sum, and the
-* settling time is the end of the last period outside 40 mV.
+alterparam idc = 4e-9
+reset
+op
+tran 1u 8m 6m 1u
+write servo_carrier_4n.raw v(vout_a) v(vout_b) v(vgn_a) v(vgn_b) v(pd_a) v(pd_b)
+destroy all
+
+alterparam idc = 4e-6
+reset
+op
+tran 1u 8m 6m 1u
+write servo_carrier_4u.raw v(vout_a) v(vout_b) v(vgn_a) v(vgn_b) v(pd_a) v(pd_b)
+destroy all
+
+* start-up from a 100 us supply ramp at 4 nA with the carrier on
 alterparam idc = 4e-9
 alterparam vstart = 0
 reset
-tran 1u 40m 0 2u uic
-linearize v(vout_a) v(vgn_a)
-let error = v(vout_a) - v(vgn_a)
-let running = avg(error) * (vector(length(error)) + 1)
-let settle = 0
-let first = 0
-while first lt 39900
-  let last = first + 100
-  let period_mean = (running[last] - running[first]) / 100
-  if abs(period_mean) gt 0.04
-    let settle = last * 1u
-  end
-  let first = last
-end
-let settle_ms = settle * 1000
-echo "settle_ms_4n = $&settle_ms"
+op
+tran 1u 40m 0 2u
+write servo_startup.raw v(vout_a) v(vgn_a)
 .endc
 .end

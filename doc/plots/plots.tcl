@@ -8,12 +8,11 @@ set plot [lindex [raw::read $rawfile] 0]
 set t [raw::scale $plot]
 set out [raw::vector $plot out]
 set vgn [raw::vector $plot xdut.vgn]
-set level [raw::vector $plot level]
 
 set data [file join $outdir function.dat]
 set channel [open $data w]
-foreach a $t b $out c $vgn d $level {
-    puts $channel [format "%.9g %.6g %.6g %.6g" [expr {$a * 1e3}] $b $c [expr {$d * 1e3}]]
+foreach a $t b $out c $vgn {
+    puts $channel [format "%.9g %.6g %.6g" [expr {$a * 1e3}] $b $c]
 }
 close $channel
 

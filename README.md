@@ -74,7 +74,7 @@ samples at tt.
 | stability_servo | at least 45 deg | 80.8 | 84.6 | 94.0 | met |
 | stability_buffer | at least 45 deg | 89.5 | 89.6 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 99.7 | 101.6 | 100.8 | met |
-| startup | at most 20 ms | 2.9 | 3.2 | 14.8 | met |
+| startup | at most 20 ms | 2.9 | 3.2 | 14.8 | met; at ff_hot the 4 nA carrier it settles to is lost (see function) |
 | model_agreement | at most 1.5 dB | | | | pending (no model) |
 | model_gain_4n | at least 20 mV/nA | | | | pending (no model) |
 | offset_open (stretch) | reported | -530 to +557 | | | reported |
