@@ -8,10 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # netlists
 
 # Port order of every leaf cell, as front_end wires them. A cell without a list fails.
-ports_input_mirror := vdd vss pd vgn vout vsh vbp legdrive leggate
-ports_level_follower := vss vgn vsh
+ports_input_mirror := vdd vss pd vgn vout vsh mid vbp legdrive leggate
+ports_level_follower := vdd vss vbp in out
 ports_current_filter := vdd vss vgn vout
-ports_offset_servo := vdd vss vout vgn vbp
+ports_offset_servo := vdd vss vout vgn trim vbp
 ports_output_buffer := vdd vss vp vn out vbp
 ports_bias_reference := vdd ibias vbp
 
@@ -40,11 +40,14 @@ build/netlists/%.spice: xschem/%.sch
 
 # checks
 
-.PHONY: check test run servo_mc mirror_law servo_block
+.PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check
 
-# what CI runs
-check: netlists test
-	signoff run signoff/mendrange.toml
+# what CI runs: every configuration in signoff/, each to its verdict
+configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: netlists layout test
+	@status=0; for config in $(configs); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 test:
 	tclsh tests/run_tests.tcl
@@ -55,9 +58,33 @@ run: netlists
 
 # longer runs, outside CI; results are kept in doc/runs.rst
 
+# the offset bench's operating point against a 40 ms transient, at tt
+offset_check: netlists
+	signoff sim signoff/mendrange.toml offset_transient --corner tt
+
+# the 20% carrier from 4 nA to 20 uA at every corner
+sweep: netlists
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/mendrange.toml sweep --corner $$corner || exit 1; \
+	done
+
+# each block's shortest bench at the crossings of runs/crossings.toml; a
+# failing run is reported and the others still run
+crossing_corners := ss_cold ff_hot_low ff_hot_wcs ss_cold_bcs sf_cold sf_hot fs_cold fs_hot
+crossing_benches := bias_block buffer_block mirror_law servo_block rejection
+crossings: netlists
+	@status=0; for corner in $(crossing_corners); do for bench in $(crossing_benches); do \
+		signoff sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+			|| { echo "crossings: $$bench failed at $$corner"; status=1; }; \
+	done; done; exit $$status
+
 # servo margin and 4 uA rejection over the 30 mismatch samples
 servo_mc: netlists
 	signoff sim runs/montecarlo.toml stability rejection --corner tt --samples 30
+
+# start-up of every mismatch sample at 4 nA and 4 uA
+startup_mc: netlists
+	signoff sim runs/montecarlo.toml startup --corner tt --samples 30
 
 # bypass law and P0's share at every corner
 mirror_law: netlists
@@ -75,3 +102,5 @@ plots: netlists
 	signoff sim signoff/mendrange.toml function --corner tt --out build/plots
 	tclsh doc/plots/plots.tcl build/plots/spec/function/tt/function.raw build/plots
 	cp build/plots/function.png doc/function.png
+
+include layout/layout.mk

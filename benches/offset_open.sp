@@ -1,5 +1,7 @@
 * offset_open: output node less filter gate at 100 nA, without the servo
-* The cells are wired here as in front_end, less offset_servo.
+* The servo's trim output is tied to vdd, so it still loads vgn and vout but
+* injects nothing into vgn.
+.include spice/front_end.spice
 .include benches/photodiode.spice
 
 * supply, reference and load
@@ -15,15 +17,7 @@ cload out 0 1p
 vlight light 0 dc 0.1
 xpd pd 0 light photodiode ishot=100n
 
-xbias vdd ibias vbp bias_reference
-xmirror vdd 0 pd vgn vout vsh vbp leg leg input_mirror
-xfollow 0 vgn vsh level_follower
-xfilter vdd 0 vgn vout current_filter
-xbuffer vdd 0 vout out out vbp output_buffer
-xwpd pd 0 cparasitic c=30f
-xwvgn vgn 0 cparasitic c=40f
-xwvout vout 0 cparasitic c=15f
-xwvsh vsh 0 cparasitic c=10f
+xcore vdd 0 pd ibias out vgn vout vsh vsh leg leg vout vdd out front_end_core
 
 .options method=gear reltol=1e-4
 .control

@@ -27,7 +27,7 @@ set worst = 1000
 alterparam idc = 4e-9
 reset
 op
-let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
 echo "in1_4n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
@@ -41,7 +41,7 @@ destroy all
 alterparam idc = 4e-8
 reset
 op
-let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
 echo "in1_40n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
@@ -55,7 +55,7 @@ destroy all
 alterparam idc = 4e-7
 reset
 op
-let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
 echo "in1_400n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
@@ -69,7 +69,7 @@ destroy all
 alterparam idc = 4e-6
 reset
 op
-let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
 echo "in1_4u = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
@@ -83,7 +83,7 @@ destroy all
 alterparam idc = 2e-5
 reset
 op
-let in1 = @n.xdut.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
+let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
 echo "in1_20u = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))

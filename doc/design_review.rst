@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, and a second reading of
-the plan found two more cases (S1 and S2). The table keeps each failing
+the plan found two more cases (S1 and S2). The plan's section on closing
+the corners was read once more after the first cut (C1 to C6), and the
+bypass law sensed at the photodiode was reviewed as a change of its own
+(rows L). The table keeps each failing
 case, how bad it was, what the first cut does about it, and the run that
 covers it. Runs named ``signoff run`` are the CI run of
 ``signoff/mendrange.toml``; ``make`` targets are longer runs outside CI.
@@ -34,15 +37,17 @@ covers it. Runs named ``signoff run`` are the CI run of
      - A follower-driven bypass compresses with a slope of 1 at most, so
        rejection at 4 uA stayed below 14 dB.
      - Blocks rejection
-     - The leg follows a cube law: three diodes carry a copy of I_N1 and two
-       followers at I_k climb back, so V_SG(leg) = 3 V(I_N1) - 2 V(I_k) and
-       the leg takes r = (I_N1/I_k)^2 of P0's current.
+     - The leg follows a law of slope 2: three diodes at P0's density, fed
+       by copies of P0, go down and two followers come back up, so
+       V_SG(leg) = 3 V(P0 unit) - V(20 nA) - V(0.5 nA) and r grows as the
+       square of the P0 current.
      - rejection bench (``in1_*`` per level); ``make mirror_law``
    * - R4
      - The bypass onset moved 30 to 45 times with V_SG across corners.
      - Blocks gain and noise at ss_cold, rejection at ff_hot
-     - The law compares PMOS units of one size at I_N1 and at I_k, so the
-       onset depends on a current ratio, not on a threshold.
+     - The law compares PMOS units of one size at P0's density and at the
+       followers' currents, so the onset depends on a current ratio, not on
+       a threshold. At ff_hot the leg still cannot turn off (C1).
      - ``make mirror_law`` prints P0's share at 4 nA at every corner
    * - R5
      - The vout window did not fit at the corners.
@@ -118,14 +123,61 @@ covers it. Runs named ``signoff run`` are the CI run of
      - The bypass leg and its gate shifter form a fast loop that no row
        measured.
      - Could oscillate at 4 uA
-     - The leg gate takes its DC from the cube-law path, which starts at
-       vgn and not at pd, and its AC from pd through 5.4 pF, so no shifter
-       pole sits inside the fast loop; above the coupling corner the leg
-       acts as a diode beside P0. Opened at the leg gate, the leg's loop
-       has a gain of 73 at 4 uA and crosses at 28 MHz with 100 degrees at
-       every corner. The bypass loop opened at vsh had 23 degrees at 4 uA
-       with a 2.7 pF coupling and a 2.5 nA follower, and has 58 degrees
-       with 5.4 pF and 0.5 nA.
+     - The leg gate takes its DC from the law's chain and its AC from pd
+       through 5.4 pF, so the chain's poles sit below the coupling corner
+       and above it the leg acts as a diode beside P0. Opened at the leg gate, the leg's loop
+       has a gain of 81 to 134 at 4 uA and crosses at 26 to 33 MHz with at
+       least 105 degrees at every corner. The law's loop opened at vsh
+       peaks at a gain of 1.3 at 4 uA and tt, crossing at 520 Hz with 140
+       degrees.
      - stability bench ``pm_input``, the worse of the loops opened at vsh
        and at the leg gate (input_mirror brings the leg gate out apart from
        its drive for this)
+   * - C1
+     - Three of the four ways to turn the leg off cannot work at ff_hot,
+       where any unit spans only 100 to 300 between V_SG = 0 at 70 C and
+       the top of weak inversion at 0 C.
+     - Blocks gain_4n, gain_ratio, noise, function at ff_hot
+     - Not fixed. The law sensed at pd holds the leg gate at vdd below the
+       onset, and the 78 fingers still carry about 13 nA at V_SG = 0, so
+       P0 keeps 0.06 of the input at ff_hot and 4 nA. A lifted source or a
+       series device held off below the onset is needed, together with the
+       window of C4.
+     - carrier and noise rows at ff_hot; ``make mirror_law``
+   * - C2
+     - The trough floor was set too low; the buffer's output device needs
+       vout above 0.12 to 0.15 V.
+     - Blocks thd_4u at ff_hot
+     - Not fixed. The swing at 4 uA is 0.2 V_A(N2), 125 mV at tt, and vgn
+       at ff_hot and 4 uA is 0.16 V, so THD there is 11%.
+     - carrier bench ``thd_4u``, ``vout_min_4u_20``; ``make sweep``
+   * - C3
+     - The rejection ceiling was taken at the easiest corner: 8 nA at 0 C
+       with the bcs capacitor.
+     - Blocks rejection at ss_cold
+     - The alternating law holds I_N1 at 4 uA to 5.5 nA at tt, 7.4 nA at
+       ss_cold and 4.2 nA at ff_hot with 17 units, 16.1 dB at ss_cold.
+     - rejection bench at every corner; ss_cold_bcs in ``make crossings``
+   * - C4
+     - The vout window across corners was missing.
+     - Blocks thd_4u at ss_cold or ff_hot
+     - Closed at tt and ss_cold (troughs 117 mV and 228 mV at 4 nA, peak
+       545 mV at ss_cold and 4 uA, inside the buffer's 0.74 V). Open at
+       ff_hot, where vgn sits at 52 mV at 4 nA.
+     - datasheet window table from ``make sweep``
+   * - C5
+     - A replica error passes into the N1 current almost wholly for a stiff
+       law, and the margin under the rejection ceiling is small.
+     - Blocks rejection over mismatch
+     - The law takes its current from two 4-finger copies of P0 through
+       8-finger series NMOS pairs instead of one N1 unit. At 4 uA the law
+       passes a relative error in r into I_N1 at about a third.
+     - ``make servo_mc``: rejection at 4 uA 16.7 to 20.5 dB over 30 samples
+   * - C6
+     - The input loop's margin dipped to 41 degrees at 100 nA between the
+       levels that the bench measured.
+     - Blocks stability_input at 100 nA
+     - The law's loop no longer passes vgn. The stability bench prints every
+       margin at 4 nA, 100 nA, 400 nA and 4 uA under the rows' names:
+       pm_input at least 105 degrees, pm_servo at least 66 degrees.
+     - stability bench at every corner; ``make servo_mc``

@@ -130,3 +130,48 @@ input pins, and the IHP xschemrc failed with the machine's PDK=sky130A.
 Fix: every net has a driver, and the Makefile sets PDK=ihp-sg13g2 for
 xschem. The kit symbols print m=1 on every device, so every instance
 carries its own format line without m.
+
+Law copy that latched the leg on at ff_hot
+------------------------------------------
+The first version of the law sensed at pd turned its copy current round in
+four 1u/1u NMOS fingers. At ff_hot these leak several nA at V_GS = 0, so
+the diode stack carried that leakage even with no light, the leg gate went
+low and the leg took 99.96% of the input at every level (P0 at a V_SG of
+27 uV). Fix: minimum-length NMOS, which leak far less because of the halo.
+
+Minimum-length turnaround reading three times high
+--------------------------------------------------
+With one 1u/0.13u NMOS on each side, the sink at vsh carried 3.3 nA for
+1.1 nA into the diode side at tt and 4 nA, because its drain sat at 0.8 V
+and the diode's at 0.2 V (DIBL), and at ss_cold and 4 uA it fell into
+triode. The law lost its slope. Fix: each side is two minimum-length units
+in series, which keeps the low leakage and takes most of the drain voltage
+on the upper unit. The sink now tracks within about 15% from 4 nA to 4 uA.
+
+Stacked law without headroom
+----------------------------
+Three stacked diodes at the density of P0 left vsh at 70 mV at ss_cold and
+4 uA, and at a quarter of that density the law was too weak (I_N1 at 4 uA
+of 12.7 nA at tt and 33.6 nA at ss_cold, rejection 9.8 dB at ss_cold).
+Cause: the leg runs in moderate inversion at 4 uA, so a weaker law cannot
+be made up by shifting it. Fix: the chain alternates, two diodes down, the
+level_follower up, one diode down from its source, the leg drive up, so the
+deepest node sits one follower drop higher (vsh at 0.43 V at ss_cold and
+4 uA). I_N1 at 4 uA is 5.5 nA at tt and 7.4 nA at ss_cold.
+
+Offset of one mismatch sample at 194 mV
+---------------------------------------
+With the law moved off vgn, sample 21 of the offset run read 194 mV while
+the other 29 stayed within 20 mV. That die has N2/N1 at 4.4 instead of 13,
+and the servo's P7 was at its full 2.45 nA, short of the 2.56 nA the die
+needs. The law through vgn used to lower P2's current as the servo raised
+vgn, and now the servo has to correct alone. Fix: the servo's trim tail
+copies four N1 fingers instead of two. The offset row reads -20.2 to
++27.7 mV, and pm_servo stays at 66 degrees or more.
+
+Planted fault that xschem refused
+---------------------------------
+The first patch for the single-unit filter capacitor deleted sixteen
+capacitor instances but left their wires, and xschem exited with status 10.
+Fix: the patch removes the wires too, as a designer deleting the units
+would.

@@ -4,21 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {N1 copy that pulls I_N1 out of the diode stack at vsh.} -340 -260 0 0 0.3 0.3 {}
+T {Source follower with its current-source load, the level shift of the bypass law.} -340 -260 0 0 0.3 0.3 {}
 T {Every instance drops m from the symbol format, because all ratios are built from ng fingers.} -340 -220 0 0 0.2 0.2 {}
-T {Same unit as N1} 120 -20 0 0 0.2 0.2 {}
-C {iopin.sym} -320 -140 0 0 {name=p1 lab=vss}
-C {ipin.sym} -300 -100 0 0 {name=p2 lab=vgn}
-C {iopin.sym} -320 -60 0 0 {name=p3 lab=vsh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 0 0 0 {name=N3
-l=0.13u
-w=0.3u
-ng=1
-model=sg13_lv_nmos
+T {40 bias fingers, 20 nA} 120 -140 0 0 0.2 0.2 {}
+T {Law chain unit, well on its source} 120 -20 0 0 0.2 0.2 {}
+C {iopin.sym} -320 -160 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -320 -120 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -80 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -300 -40 0 0 {name=p4 lab=in}
+C {iopin.sym} -320 0 0 0 {name=p5 lab=out}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -120 0 0 {name=B
+l=2u
+w=20u
+ng=40
+model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {lab_pin.sym} 40 -30 0 1 {name=l1 lab=vsh}
-C {lab_pin.sym} 40 0 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 40 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 0 0 0 0 {name=l4 lab=vgn}
+C {lab_pin.sym} 40 -150 0 1 {name=lBt lab=vdd}
+C {lab_pin.sym} 40 -120 0 1 {name=lBb lab=vdd}
+C {lab_pin.sym} 40 -90 0 1 {name=lBd lab=out}
+C {lab_pin.sym} 0 -120 0 0 {name=lBg lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 0 0 0 {name=F
+l=0.5u
+w=1u
+ng=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
+}
+C {lab_pin.sym} 40 -30 0 1 {name=lFt lab=out}
+C {lab_pin.sym} 40 0 0 1 {name=lFb lab=out}
+C {lab_pin.sym} 40 30 0 1 {name=lFd lab=vss}
+C {lab_pin.sym} 0 0 0 0 {name=lFg lab=in}

@@ -8,7 +8,8 @@ T {Offset servo. Every instance drops m from the symbol format, because all rati
 C {iopin.sym} -360 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -360 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -360 -160 0 0 {name=p3 lab=vout}
-C {iopin.sym} -360 -120 0 0 {name=p4 lab=vgn}
+C {ipin.sym} -360 -120 0 0 {name=p4 lab=vgn}
+C {opin.sym} -360 -80 0 0 {name=p5 lab=trim}
 C {ipin.sym} -360 -40 0 0 {name=p6 lab=vbp}
 T {Bias and averager} -40 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=PB
@@ -587,11 +588,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"
 }
 C {lab_pin.sym} 1300 1570 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1300 1630 0 0 {name=l170 lab=gate5}
-T {Trim pair, N7 into vgn and N5 out of it} -40 1860 0 0 0.3 0.3 {}
+T {Trim pair, N7 into trim and N5 out of it. front_end ties trim to vgn.} -40 1860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=NT
 l=0.13u
-w=0.6u
-ng=2
+w=1.2u
+ng=4
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -600,8 +601,11 @@ C {lab_pin.sym} 20 1970 0 1 {name=l171 lab=trim_tail}
 C {lab_pin.sym} 20 2000 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} 20 2030 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l174 lab=vgn}
-T {Two N1 fingers on vgn: the standing
-currents track I_N1} -40 2060 0 0 0.2 0.2 {}
+T {Four N1 fingers on vgn: the standing
+currents track I_N1. Two fingers left a
+die with N2/N1 at 4.4 instead of 13 out
+of range, since the law no longer acts
+through vgn to help the servo.} -40 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2000 0 0 {name=ND7
 l=0.13u
 w=0.3u
@@ -677,7 +681,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
 C {lab_pin.sym} 1580 1970 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 1580 2000 0 1 {name=l196 lab=vdd}
-C {lab_pin.sym} 1580 2030 0 1 {name=l197 lab=vgn}
+C {lab_pin.sym} 1580 2030 0 1 {name=l197 lab=trim}
 C {lab_pin.sym} 1540 2000 0 0 {name=l198 lab=drain7}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 2000 0 0 {name=P5D
 l=0.5u
@@ -726,7 +730,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
 }
-C {lab_pin.sym} 2620 1970 0 1 {name=l211 lab=vgn}
+C {lab_pin.sym} 2620 1970 0 1 {name=l211 lab=trim}
 C {lab_pin.sym} 2620 2000 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 2620 2030 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 2580 2000 0 0 {name=l214 lab=sink5}

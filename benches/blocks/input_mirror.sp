@@ -10,8 +10,8 @@ vlight light 0 dc {idc * 1e6}
 xpd pd 0 light photodiode ishot={idc}
 
 xbias vdd ibias vbp bias_reference
-xmirror vdd 0 pd vgn vout vsh vbp leg leg input_mirror
-xfollow 0 vgn vsh level_follower
+xmirror vdd 0 pd vgn vout vsh mid vbp leg leg input_mirror
+xfollow vdd 0 vbp vsh mid level_follower
 xfilter vdd 0 vgn vout current_filter
 
 .options method=gear reltol=1e-4

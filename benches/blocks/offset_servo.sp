@@ -28,15 +28,15 @@ xpd_b pd_b 0 light photodiode ishot={idc}
 
 * copy a
 xbias_a vdd_a ibias_a vbp_a bias_reference
-xmirror_a vdd_a 0 pd_a vgn_a vout_a vsh_a vbp_a leg_a leg_a input_mirror
-xfollow_a 0 vgn_a vsh_a level_follower
+xmirror_a vdd_a 0 pd_a vgn_a vout_a vsh_a mid_a vbp_a leg_a leg_a input_mirror
+xfollow_a vdd_a 0 vbp_a vsh_a mid_a level_follower
 xfilter_a vdd_a 0 vgn_a vout_a current_filter
-xservo vdd_a 0 sense vgn_a vbp_a offset_servo
+xservo vdd_a 0 sense vgn_a vgn_a vbp_a offset_servo
 
 * copy b
 xbias_b vdd_b ibias_b vbp_b bias_reference
-xmirror_b vdd_b 0 pd_b vgn_b vout_b vsh_b vbp_b leg_b leg_b input_mirror
-xfollow_b 0 vgn_b vsh_b level_follower
+xmirror_b vdd_b 0 pd_b vgn_b vout_b vsh_b mid_b vbp_b leg_b leg_b input_mirror
+xfollow_b vdd_b 0 vbp_b vsh_b mid_b level_follower
 xfilter_b vdd_b 0 vgn_b vout_b current_filter
 
 * Loop break at the servo input. lbreak is 1 nH and cinject 1 aF except in

@@ -19,19 +19,6 @@ proc offset {t vout vgn} {
     return [expr {1000.0 * [measure::mean $t $difference $::from $::to]}]
 }
 
-# vgn's mean and vout's extremes over the window, in mV, for the window table
-proc extremes {t vout vgn} {
-    set low 1e9
-    set high -1e9
-    foreach time $t value $vout {
-        if {$time < $::from || $time > $::to} continue
-        set low [expr {min($low, $value)}]
-        set high [expr {max($high, $value)}]
-    }
-    set level [measure::mean $t $vgn $::from $::to]
-    return [lmap value [list $level $low $high] {expr {1000.0 * $value}}]
-}
-
 post::run {
     # carrier amplitude in, nA
     set inputs {4n_10 0.4 4n_20 0.8 4u_10 400.0 4u_20 800.0}
@@ -42,7 +29,7 @@ post::run {
         set gain($name) [expr {1000.0 * $amplitude / $input}]
         set thd($name) [measure::thd $t $out $carrier $from $to]
         set shift($name) [offset $t $vout $vgn]
-        set window($name) [extremes $t $vout $vgn]
+        set window($name) [post::window $t $vout $vgn $from $to]
     }
 
     post::figure gain_4n $gain(4n_10)

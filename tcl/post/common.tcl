@@ -25,6 +25,19 @@ proc ::post::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# vgn's mean and vout's extremes between two times, in mV, for the window table
+proc ::post::window {t vout vgn from to} {
+    set low 1e9
+    set high -1e9
+    foreach time $t value $vout {
+        if {$time < $from || $time > $to} continue
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    set level [measure::mean $t $vgn $from $to]
+    return [lmap value [list $level $low $high] {expr {1000.0 * $value}}]
+}
+
 # distance of a carrier amplitude from its final value, in dB
 proc ::post::db_from {amplitude final} {
     if {$amplitude <= 0} {

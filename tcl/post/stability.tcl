@@ -1,4 +1,4 @@
-# stability: phase margins of the bypass loop, the servo and the buffer
+# stability: phase margins of the bypass law, the servo and the buffer
 source [file join [file dirname [info script]] common.tcl]
 
 proc margin {name} {
@@ -10,15 +10,16 @@ proc margin {name} {
     return [dict get $result pm]
 }
 
-# pm_input is the worse of the bypass loop at vsh and the leg's local loop
+# Each row's figure is printed once per level, so the row holds at each.
+# pm_input is the worse of the law loop at vsh and the leg's local loop.
 post::run {
-    foreach {figure loops} {input {input leg} servo servo buffer buffer} {
-        set margins {}
-        foreach loop $loops {
-            foreach level {4n 4u} {
+    foreach level {4n 100n 400n 4u} {
+        foreach {figure loops} {input {input leg} servo servo buffer buffer} {
+            set margins {}
+            foreach loop $loops {
                 lappend margins [margin loop_${loop}_$level]
             }
+            post::figure pm_$figure [measure::worst $margins min]
         }
-        post::figure pm_$figure [measure::worst $margins min]
     }
 }
