@@ -19,7 +19,11 @@ schematics := $(wildcard xschem/*.sch)
 netlists := $(patsubst xschem/%.sch,build/netlists/%.spice,$(schematics))
 
 .PHONY: netlists
-netlists: $(netlists)
+netlists: $(netlists) build/netlists/front_end.spice
+
+# the drawn top's schematic: every leaf, the core and the top, in one file
+build/netlists/front_end.spice: $(netlists) spice/front_end_core.spice spice/front_end_top.spice
+	cat $^ > $@
 
 # xschem exits non-zero on an undriven net. Undo stays in memory because runs
 # in parallel sharing ~/.xschem can exit 1 with no netlist or a cut one.
@@ -65,7 +69,7 @@ offset_check: netlists
 # the 20% carrier from 4 nA to 20 uA at every corner
 sweep: netlists
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/mendrange.toml sweep --corner $$corner || exit 1; \
+		signoff sim signoff/mendrange.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of runs/crossings.toml; a

@@ -18,6 +18,7 @@ vlight light 0 dc 0.1
 xpd pd 0 light photodiode ishot=100n
 
 xcore vdd 0 pd ibias out vgn vout vsh vsh leg leg vout vdd out front_end_core
+xwires 0 pd vgn vout vsh wire_loads
 
 .options method=gear reltol=1e-4
 .control

@@ -27,8 +27,6 @@ set worst = 1000
 alterparam idc = 4e-9
 reset
 op
-let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-echo "in1_4n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
 echo "rej_4n_db = $&rej"
@@ -41,8 +39,6 @@ destroy all
 alterparam idc = 4e-8
 reset
 op
-let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-echo "in1_40n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
 echo "rej_40n_db = $&rej"
@@ -55,8 +51,6 @@ destroy all
 alterparam idc = 4e-7
 reset
 op
-let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-echo "in1_400n = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
 echo "rej_400n_db = $&rej"
@@ -69,8 +63,6 @@ destroy all
 alterparam idc = 4e-6
 reset
 op
-let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-echo "in1_4u = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
 echo "rej_4u_db = $&rej"
@@ -83,8 +75,6 @@ destroy all
 alterparam idc = 2e-5
 reset
 op
-let in1 = @n.xdut.xcore.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-echo "in1_20u = $&in1"
 ac lin 1 10k 10k
 let rej = db(mag(v(pd)) / mag(v(xdut.vgn)))
 echo "rej_20u_db = $&rej"

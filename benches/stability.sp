@@ -23,6 +23,7 @@ xpd pd 0 light photodiode ishot={idc}
 
 xcore vdd 0 pd ibias out vgn vout vshdrive vshload legdrive leggate vservo vgn vn
 + front_end_core
+xwires 0 pd vgn vout vshdrive wire_loads
 
 * loop openings, closed at DC
 vinput vshload vshmid dc 0 ac 0

@@ -70,17 +70,17 @@ Blocks
      - 20-finger PMOS diode on ibias, a 17 MOhm triode filter and 1.95 pF to vdd
      - 10 nA reference
    * - input_mirror
-     - P0 (13 fingers), P1 (1), P2 (13), leg (39), cube-law stack and two followers (12.5 nA and 0.5 nA), 5.4 pF from pd to the leg gate
-     - 13 nA plus the signal path
+     - P0 (13 fingers), P1 (1), P2 (13), leg (78), two 4-finger law copies of P0 with series NMOS turnarounds, diodes D1 to D3, the 0.5 nA leg drive, 5.4 pF from pd to the leg gate
+     - the signal path, plus about 2 nA in the law copies
    * - level_follower
-     - one copy of N1 on vgn that draws I_N1 out of the diode stack
-     - I_N1
+     - source follower with its 20 nA current-source load, the up step of the law chain from vsh to mid
+     - 20 nA
    * - current_filter
      - N1, N2 (13 units), N4 fast charge, N6 fast pull-down, 17 cap_cmim units (22.9 pF), 96 fF at vout
      - signal path
    * - offset_servo
-     - 0.5 nA averager, two 5T comparators on 2.5 pA tails with 8.1 pF each, a shared-tail trim pair copied from N1
-     - 2.8 nA
+     - 0.5 nA averager, two 5T comparators on 2.5 pA tails with 8.1 pF each, a trim pair on a tail of three N1 fingers, trim output apart from the sense input
+     - about 3 nA
    * - output_buffer
      - 5T OTA, PMOS pair in its own well, 50 nA tail
      - 54 nA
@@ -97,18 +97,18 @@ Cell ports
      - vdd ibias vbp
      -
    * - input_mirror
-     - vdd vss pd vgn vout vsh vbp legdrive leggate
-     - the leg gate and its drive are tied in front_end; the stability
-       bench opens the leg's loop between them
+     - vdd vss pd vgn vout vsh mid vbp legdrive leggate
+     - vsh and mid meet the level_follower; the leg gate and its drive are
+       tied in front_end, and the stability bench opens the loops there
    * - level_follower
-     - vss vgn vsh
-     - a copy of N1, so it needs neither vdd nor vbp
+     - vdd vss vbp in out
+     - in on vsh, out on mid
    * - current_filter
      - vdd vss vgn vout
      -
    * - offset_servo
-     - vdd vss vout vgn vbp
-     - the trim currents are copied from N1 through vgn, not from P1
+     - vdd vss vout vgn trim vbp
+     - front_end ties trim to vgn; offset_open ties it to vdd
    * - output_buffer
      - vdd vss vp vn out vbp
      - front_end ties vn to out; the stability bench opens the loop there
@@ -119,13 +119,14 @@ The published 0.18 um converter ("Wide-Dynamic-Range and High-Sensitivity
 Current-to-Voltage Converters", section II) bypasses the input with a leg
 driven from vgn through a voltage shifter, uses a large grounded NMOS as
 the filter capacitor, and settles its DC mismatch compensation with
-comparators on the raw output. Here the leg follows a cube law against a
-0.5 nA-class reference, so the N1 current grows 29 times over three decades
-instead of tracking the input, which lets one 22.9 pF MIM array keep the
-filter corner below the carrier at 4 uA. The leg gate takes its AC from pd
-through a MIM capacitor, so the leg shares the carrier in the ratio of the
-DC. The servo averages vout before two very slow comparators, and its trim
-currents are copied from N1, so its loop gain does not depend on the die's
-mismatch. The supply is 1.2 V instead of 1.8 V, which is why the filter
-pair runs at minimum length and the bypass law runs out of headroom at the
-corners.
+comparators on the raw output. Here the leg follows a law of slope 2 taken
+from copies of P0 at the photodiode node, so the N1 current grows 22 times
+over three decades at tt instead of tracking the input, which lets one
+22.9 pF MIM array keep the filter corner below the carrier at 4 uA. The
+law's loop stays local to pd, so the carrier at vout sees the filter corner
+alone. The leg gate takes its AC from pd through a MIM capacitor, so the
+leg shares the carrier in the ratio of the DC. The servo averages vout
+before two very slow comparators, and its trim currents are copied from N1,
+so its loop gain does not depend on the die's mismatch. The supply is
+1.2 V instead of 1.8 V, which is why the filter pair runs at minimum length
+and why the fast-hot corner is still open.

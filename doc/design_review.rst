@@ -41,7 +41,7 @@ covers it. Runs named ``signoff run`` are the CI run of
        by copies of P0, go down and two followers come back up, so
        V_SG(leg) = 3 V(P0 unit) - V(20 nA) - V(0.5 nA) and r grows as the
        square of the P0 current.
-     - rejection bench (``in1_*`` per level); ``make mirror_law``
+     - rejection bench; ``make mirror_law`` (``in1_*`` per level)
    * - R4
      - The bypass onset moved 30 to 45 times with V_SG across corners.
      - Blocks gain and noise at ss_cold, rejection at ff_hot
@@ -84,7 +84,7 @@ covers it. Runs named ``signoff run`` are the CI run of
      - N1 and N2 are identical w=0.3u l=0.13u units. V_GS(N1) at 4 nA is
        0.18 V at tt and 0.04 V at ff_hot, below the 0.22 V target, which
        stays open.
-     - carrier bench ``thd_4n``; ``in1_4n`` of the rejection bench
+     - carrier bench ``thd_4n``; ``in1_4n`` of ``make mirror_law``
    * - R11
      - The output resistance is N2's alone, and vout needs a capacitance
        floor.
@@ -181,3 +181,68 @@ covers it. Runs named ``signoff run`` are the CI run of
        margin at 4 nA, 100 nA, 400 nA and 4 uA under the rows' names:
        pm_input at least 105 degrees, pm_servo at least 66 degrees.
      - stability bench at every corner; ``make servo_mc``
+   * - L1
+     - The servo's range against the mismatch of the single N1 unit: at
+       ss_cold an N1 threshold shift of -50 mV (2.5 sigma of N1 against
+       N2) leaves +376 mV, and at ff_hot the offset follows N1 at 0.26 mV
+       per mV (30 samples at ff_hot: mean and 3 sigma -90 to +98 mV).
+     - Blocks the offset row at ss_cold and ff_hot (it is judged at tt,
+       where it holds)
+     - Open. A larger N1 unit at the same current density needs the
+       filter pair of the plan's next step; the trim tail was raised to
+       cover tt.
+     - offset bench (tt, 30 samples); review runs at ss_cold and ff_hot
+   * - L2
+     - With four trim fingers the nominal start-up at tt took 19.8 ms
+       against 20 ms, and mismatched dice take tens of milliseconds to
+       seconds: the comparators move their outputs on about 1 pA into
+       8.1 pF.
+     - Blocks start-up on real dice
+     - The trim tail went back to three fingers (see the design failures).
+       A start-up boost that engaged only above 47 mV of averaged error
+       made the loop ring at 4 nA, so the start-up over mismatch stays open.
+     - startup bench; ``make startup_mc``
+   * - L3
+     - The leg stays on at 70 C in every process, not only ff: at tt,
+       70 C and 4 nA the gain is 18.5 mV/nA and the noise 199 fA/rtHz; at
+       sf, 70 C 12.9 mV/nA.
+     - Blocks gain_4n and noise at the hot end of the range
+     - Open, with C1.
+     - ``make crossings`` (sf_hot, fs_hot)
+   * - L4
+     - The NMOS turnaround copies PC1 at 1.5 times at tt and 4 nA and 1.28
+       times at 4 uA, from the drain voltage, so D1 to D3 run above P0's
+       density. With exact copies the rejection at 4 uA would fall to
+       15.7 dB at tt and 13.8 dB at ff_hot.
+     - Costs margin
+     - Open. Cascoding NS and NT to the diode's drain level, with the law
+       re-centred, is the fix.
+     - rejection bench; ``make mirror_law``
+   * - L5
+     - Rejection at 4 uA at ss with the bcs capacitor is 14.4 dB, and over
+       30 samples at ss_cold the least is 13.5 dB: the error between PC2
+       and NT enters the follower's current.
+     - Costs margin (the rows hold at their corners)
+     - Open. A larger follower current against the PC2 and NT difference,
+       or a larger C.
+     - ``make crossings`` (ss_cold_bcs)
+   * - L6
+     - Rejection at 20 uA is 13.9 dB at tt and 10.4 dB at ss_cold; the law
+       raises I_N1 by the cube root of 5 from 4 to 20 uA.
+     - Stretch row
+     - Accepted; the row is printed with its figure.
+     - rejection bench ``at_20u_db``
+   * - L7
+     - THD at 4 uA at fs, 70 C and 1.32 V is 5.4%, with the trough at
+       92 mV.
+     - Blocks thd_4u at that crossing
+     - Open, with C2.
+     - ``make crossings``
+   * - L8
+     - The operating point fails at sf_cold and 4 nA and falls back to a
+       transient one that is not a DC state (P1 at 7 pA against N1 at
+       534 pA).
+     - Doubt about what a bench reports
+     - Open. Benches should fail on a transient operating point, or seed
+       it from a DC sweep.
+     - review runs at sf_cold

@@ -166,8 +166,27 @@ the other 29 stayed within 20 mV. That die has N2/N1 at 4.4 instead of 13,
 and the servo's P7 was at its full 2.45 nA, short of the 2.56 nA the die
 needs. The law through vgn used to lower P2's current as the servo raised
 vgn, and now the servo has to correct alone. Fix: the servo's trim tail
-copies four N1 fingers instead of two. The offset row reads -20.2 to
-+27.7 mV, and pm_servo stays at 66 degrees or more.
+copies three N1 fingers instead of two. Four fingers also held the die
+but slowed the nominal start-up at tt to 19.8 ms, because the larger
+standing currents carry a larger systematic error between the P7 and N5
+mirror paths, which the comparators must slew out. With three fingers
+the offset row reads -20.8 to +28.9 mV and the start-up at tt 13.1 ms.
+
+Start-up boost that rang
+------------------------
+Mismatched dice start slowly because the comparators move their outputs
+on about 1 pA into 8.1 pF (28 of 30 samples took longer than the 22 ms
+record). A boost was tried: a detector pair on the averager's outputs,
+with its loads above half its tail, switched 0.5 nA through a 10:1 mirror
+into both comparator tails once the averaged error passed about 47 mV.
+Sample 3 then settled in 3 ms instead of more than 22 ms, and the offset
+row did not move, but the nominal die at tt and 4 nA fell into a limit
+cycle with vout swinging between 100 and 280 mV (pm_servo -10 degrees).
+Cause: the boosted loop crosses far above the 51 Hz filter pole at 4 nA,
+so it overshoots across the opposite threshold. The boost was removed.
+A large-signal speed-up needs either a smaller mismatch to correct (a
+filter pair of larger units) or a boost that cannot outrun the filter
+pole.
 
 Planted fault that xschem refused
 ---------------------------------
@@ -175,3 +194,20 @@ The first patch for the single-unit filter capacitor deleted sixteen
 capacitor instances but left their wires, and xschem exited with status 10.
 Fix: the patch removes the wires too, as a designer deleting the units
 would.
+
+The fast-hot corner, first attempt
+----------------------------------
+At ff_hot the sg13_lv units at sub-nA currents sit at V_GS of 20 to 50 mV.
+The 78-finger leg carries about 13 nA at V_SG = 0, so P0 keeps 6% of the
+4 nA input (gain 0.65 mV/nA), and vgn sits at 52 mV, under a 4 nA carrier
+that would swing it by about 50 mV. Moving the law to pd did not change
+this. A filter pair of long narrow PMOS units (0.15u/10u, diode on vgp
+with the capacitor to vdd) was simulated outside the cells, fed from P1
+and P2 through NMOS turnarounds: V_SG of the diode at 4 nA is 0.18 V at
+ff_hot, 0.29 V at tt and 0.38 V at ss_cold, so vout sits 0.18 to 0.50 V
+below vdd with N-side headroom to spare. Two problems showed: a series
+output turnaround raises V_A at vout to about 3.7 V (a 0.7 V swing at
+4 uA), so it must be a single minimum unit, and the 4 nA crest comes
+within 0.11 V of vdd at ff_hot unless vout carries more capacitance. The
+leg still needs a series device held off below the onset. Not adopted
+yet: it changes four of the six cells and the buffer's input pair.

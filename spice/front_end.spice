@@ -1,19 +1,8 @@
-* mendrange front end: the leaf cells wired by hand
+* mendrange front end with the estimated loads of the wires between cells
+.include spice/front_end_core.spice
 
-* core with each loop brought out as a pair of ports: vsh and the follower
-* gate, the leg drive and the leg gate, the servo's sense input, the servo's
-* trim output and vgn, the buffer's inverting input and out. front_end ties
-* every pair; the stability and offset_open benches open them.
-.subckt front_end_core vdd vss pd ibias out vgn vout vsh vsh_follow
-+ legdrive leggate servo_sense trim buffer_n
-xbias vdd ibias vbp bias_reference
-xmirror vdd vss pd vgn vout vsh mid vbp legdrive leggate input_mirror
-xfollow vdd vss vbp vsh_follow mid level_follower
-xfilter vdd vss vgn vout current_filter
-xservo vdd vss servo_sense vgn trim vbp offset_servo
-xbuffer vdd vss vout buffer_n out vbp output_buffer
-
-* estimated wire loads of the long nets
+* estimated wire loads of the long nets, until the drawn top gives real ones
+.subckt wire_loads vss pd vgn vout vsh
 xwpd pd vss cparasitic c=30f
 xwvgn vgn vss cparasitic c=40f
 xwvout vout vss cparasitic c=15f
@@ -22,4 +11,5 @@ xwvsh vsh vss cparasitic c=10f
 
 .subckt front_end vdd vss pd ibias out
 xcore vdd vss pd ibias out vgn vout vsh vsh leg leg vout vgn out front_end_core
+xwires vss pd vgn vout vsh wire_loads
 .ends

@@ -591,8 +591,8 @@ C {lab_pin.sym} 1300 1630 0 0 {name=l170 lab=gate5}
 T {Trim pair, N7 into trim and N5 out of it. front_end ties trim to vgn.} -40 1860 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=NT
 l=0.13u
-w=1.2u
-ng=4
+w=0.9u
+ng=3
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"
@@ -601,11 +601,11 @@ C {lab_pin.sym} 20 1970 0 1 {name=l171 lab=trim_tail}
 C {lab_pin.sym} 20 2000 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} 20 2030 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} -20 2000 0 0 {name=l174 lab=vgn}
-T {Four N1 fingers on vgn: the standing
+T {Three N1 fingers on vgn: the standing
 currents track I_N1. Two fingers left a
 die with N2/N1 at 4.4 instead of 13 out
 of range, since the law no longer acts
-through vgn to help the servo.} -40 2060 0 0 0.2 0.2 {}
+through vgn; four slowed start-up to 20 ms.} -40 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2000 0 0 {name=ND7
 l=0.13u
 w=0.3u

@@ -10,7 +10,14 @@ vlight light 0 dc {idc * 1e6}
 xpd pd 0 light photodiode ishot={idc}
 
 xbias vdd ibias vbp bias_reference
-xmirror vdd 0 pd vgn vout vsh mid vbp leg leg input_mirror
+xmirror vdd 0 pdm vgnm voutm vsh mid vbp leg leg input_mirror
+
+* port currents, so the bench runs on extracted cells too: pd carries P0
+* and the leg, vout carries P2, which copies P0 and reads about 5% above it
+* at 4 nA because of its higher drain voltage, and vgn carries P1 into N1
+vpd pdm pd dc 0
+vvout voutm vout dc 0
+vvgn vgnm vgn dc 0
 xfollow vdd 0 vbp vsh mid level_follower
 xfilter vdd 0 vgn vout current_filter
 
@@ -21,9 +28,9 @@ xfilter vdd 0 vgn vout current_filter
 alterparam idc = 4e-9
 reset
 op
-let in1 = @n.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-let ip0 = @n.xmirror.xp0.nsg13_lv_pmos[ids]
-let ileg = @n.xmirror.xp3.nsg13_lv_pmos[ids]
+let in1 = i(vvgn) * 1e9
+let ip0 = i(vvout)
+let ileg = i(vpd) - i(vvout)
 let r = ileg / ip0
 let share = ip0 / (ip0 + ileg)
 echo "in1_4n = $&in1"
@@ -35,9 +42,9 @@ destroy all
 alterparam idc = 4e-8
 reset
 op
-let in1 = @n.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-let ip0 = @n.xmirror.xp0.nsg13_lv_pmos[ids]
-let ileg = @n.xmirror.xp3.nsg13_lv_pmos[ids]
+let in1 = i(vvgn) * 1e9
+let ip0 = i(vvout)
+let ileg = i(vpd) - i(vvout)
 let r = ileg / ip0
 let share = ip0 / (ip0 + ileg)
 echo "in1_40n = $&in1"
@@ -49,9 +56,9 @@ destroy all
 alterparam idc = 4e-7
 reset
 op
-let in1 = @n.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-let ip0 = @n.xmirror.xp0.nsg13_lv_pmos[ids]
-let ileg = @n.xmirror.xp3.nsg13_lv_pmos[ids]
+let in1 = i(vvgn) * 1e9
+let ip0 = i(vvout)
+let ileg = i(vpd) - i(vvout)
 let r = ileg / ip0
 let share = ip0 / (ip0 + ileg)
 echo "in1_400n = $&in1"
@@ -63,9 +70,9 @@ destroy all
 alterparam idc = 4e-6
 reset
 op
-let in1 = @n.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-let ip0 = @n.xmirror.xp0.nsg13_lv_pmos[ids]
-let ileg = @n.xmirror.xp3.nsg13_lv_pmos[ids]
+let in1 = i(vvgn) * 1e9
+let ip0 = i(vvout)
+let ileg = i(vpd) - i(vvout)
 let r = ileg / ip0
 let share = ip0 / (ip0 + ileg)
 echo "in1_4u = $&in1"
@@ -77,9 +84,9 @@ destroy all
 alterparam idc = 2e-5
 reset
 op
-let in1 = @n.xfilter.xn1.nsg13_lv_nmos[ids] * 1e9
-let ip0 = @n.xmirror.xp0.nsg13_lv_pmos[ids]
-let ileg = @n.xmirror.xp3.nsg13_lv_pmos[ids]
+let in1 = i(vvgn) * 1e9
+let ip0 = i(vvout)
+let ileg = i(vpd) - i(vvout)
 let r = ileg / ip0
 let share = ip0 / (ip0 + ileg)
 echo "in1_20u = $&in1"

@@ -28,7 +28,8 @@ xpd_b pd_b 0 light photodiode ishot={idc}
 
 * copy a
 xbias_a vdd_a ibias_a vbp_a bias_reference
-xmirror_a vdd_a 0 pd_a vgn_a vout_a vsh_a mid_a vbp_a leg_a leg_a input_mirror
+xmirror_a vdd_a 0 pd_a vgn_a voutm_a vsh_a mid_a vbp_a leg_a leg_a input_mirror
+vp2 voutm_a vout_a dc 0
 xfollow_a vdd_a 0 vbp_a vsh_a mid_a level_follower
 xfilter_a vdd_a 0 vgn_a vout_a current_filter
 xservo vdd_a 0 sense vgn_a vgn_a vbp_a offset_servo
@@ -53,13 +54,13 @@ imismatch_b 0 vout_b dc 0
 
 .options method=gear reltol=1e-4
 .control
-save v(vout_a) v(vgn_a) v(pd_a) v(vout_b) v(vgn_b) v(pd_b) v(sense) vsupply_a#branch vsupply_b#branch @n.xmirror_a.xp2.nsg13_lv_pmos[ids]
+save v(vout_a) v(vgn_a) v(pd_a) v(vout_b) v(vgn_b) v(pd_b) v(sense) vsupply_a#branch vsupply_b#branch vp2#branch
 
 * deliberate mismatch at 100 nA
 alterparam idc = 1e-7
 reset
 op
-let ip2 = @n.xmirror_a.xp2.nsg13_lv_pmos[ids]
+let ip2 = vp2#branch
 set ip2 = "$&ip2"
 let offset_100n = (v(vout_a) - v(vgn_a)) * 1000
 echo "offset_100n = $&offset_100n"
@@ -84,7 +85,7 @@ destroy all
 alterparam idc = 4e-9
 reset
 op
-let ip2 = @n.xmirror_a.xp2.nsg13_lv_pmos[ids]
+let ip2 = vp2#branch
 set ip2 = "$&ip2"
 let offset_4n = (v(vout_a) - v(vgn_a)) * 1000
 echo "offset_4n = $&offset_4n"

@@ -56,9 +56,23 @@ proc ::post::settled {name starts oks tend tref} {
     return $ms
 }
 
+# A failed operating point falls back to a transient one, which can end in
+# a state that is not the circuit's DC point, so such a run is refused.
+proc ::post::check_operating_points {log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[string first "Transient op started" $text] >= 0} {
+        error "an operating point failed and fell back to a transient one, see $log"
+    }
+}
+
 # exit non-zero with the message, so that the bench fails
 proc ::post::run {body} {
-    if {[catch {uplevel 1 $body} message]} {
+    if {[catch {
+        check_operating_points [file join [rundir] run.log]
+        uplevel 1 $body
+    } message]} {
         puts stderr "post: $message"
         exit 1
     }

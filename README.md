@@ -11,15 +11,15 @@ Current-to-Voltage Converters" (section II) from 0.18 um to this kit.
  photodiode                                                         vdd
      |                                                               |
     pd ---> input_mirror --P1--> vgn: current_filter                 |
-            P0 diode, P2,         N1 diode + 22.9 pF, N2, N4, N6     |
-            bypass leg (XP3)          |        |                     |
-               ^      |               v        |                     |
-               |      +----P2----> vout <------+ N2 drain            |
-               |                    |   ^                            |
-       vsh: level_follower <--vgn   |   | offset_servo (N7 into vgn, |
-       (I_N1 copy into the cube-    |   |   N5 out of vgn)           |
-        law diode stack)            v                                |
-                             output_buffer (5T, unity gain) ---> out, 1 pF
+            P0 diode, P2, leg      N1 diode + 22.9 pF, N2, N4, N6    |
+            law copies of P0           |        |                    |
+            D1, D2 --vsh--> level_follower      |                    |
+            D3 <----mid-----+          v        |                    |
+            leg drive ----> leg gate   vout <---+ N2 drain           |
+                               |    ^                                |
+                               |    | offset_servo (trim into vgn)   |
+                               v                                     |
+                        output_buffer (5T, unity gain) ---> out, 1 pF
  ibias (10 nA) ---> bias_reference ---vbp---> every PMOS bias finger
 ```
 
@@ -27,18 +27,19 @@ P0 carries the photocurrent, P1 copies 1/13 of it into the filter diode N1,
 and P2 copies it into the output node. The filter capacitor holds vgn at the
 logarithm of the DC current, so N2 sinks the DC part of P2's current and only
 the carrier is left at vout, where it meets N2's drain resistance and about
-130 fF. The bypass leg beside P0 takes r = (I_N1/I_k)^2 of P0's current, with
-the carrier in the same ratio, which at tt keeps the N1 current between 0.25 nA
-and 7.2 nA from 4 nA to 4 uA. The servo holds the averaged vout at vgn against
-the mirrors' mismatch, and the buffer drives the sampling capacitor.
+130 fF. The bypass leg beside P0 takes a share r of the input that grows as
+the square of the P0 current, set by a chain of diodes at P0's current
+density and two followers, fed by copies of P0. The carrier is shared in the
+same ratio, and at tt the N1 current stays between 0.25 nA and 5.5 nA from
+4 nA to 4 uA. The servo holds the averaged vout at vgn against the mirrors'
+mismatch, and the buffer drives the sampling capacitor.
 
 ![function run](doc/function.png)
 
-The plot is the function bench at tt on the schematic netlists (`make
-plots`): the output carrier through 4 nA, 100 nA and 4 uA. After each step
-up, the fast-charge device N4 overshoots vgn and the output sits near ground
-for about 0.8 ms at 100 nA and 0.3 ms at 4 uA, until N6 and N1 have pulled
-vgn back.
+The plot is the function bench at tt (`make plots`): the output carrier
+through 4 nA, 100 nA and 4 uA. After each step up, the fast-charge device N4
+overshoots vgn and the output sits low for a while, until N6 and N1 have
+pulled vgn back.
 
 ## Ports
 
