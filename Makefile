@@ -100,11 +100,13 @@ mirror_law: netlists
 servo_block: netlists
 	signoff sim signoff/mendrange.toml servo_block --corner tt
 
-# datasheet plot of the function run at tt; needs gnuplot
+# datasheet plots: the function run at tt (needs gnuplot) and the layout
 .PHONY: plots
 plots: netlists
 	signoff sim signoff/mendrange.toml function --corner tt --out build/plots
 	tclsh doc/plots/plots.tcl build/plots/spec/function/tt/function.raw build/plots
 	cp build/plots/function.png doc/function.png
+	$(MAKE) build/layout/front_end.gds
+	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/front_end.gds -rd png=doc/layout.png
 
 include layout/layout.mk

@@ -3,16 +3,17 @@ Datasheet
 
 The front end converts the photodiode current at pd into a voltage at out
 with a gain that falls as the ambient rises, so the 10 kHz carrier stays
-near 20 to 90 mV at out from 4 nA to 4 uA of ambient. The figures below are
-from the schematic netlists (xschem cells with estimated wire loads) in
-ngspice 45 on the IHP SG13G2 corner models, run by ``signoff run
-signoff/mendrange.toml`` and ``signoff sim`` on the carrier bench. Nothing
-is drawn or extracted yet.
+near 20 to 90 mV at out from 4 nA to 4 uA of ambient. The bypass leg beside
+the input diode takes a share of the input that grows as the square of the
+diode's current, and the filter gate holds the logarithm of what is left,
+which sets the gain. The results table is in the README, from ``signoff run
+signoff/mendrange.toml`` on the extracted leaves. The fast-hot corner is not
+closed yet.
 
 Operating window
 ----------------
-The carrier bench at 20% modulation gives vgn's mean and the extremes of
-vout over the last millisecond of each run.
+The ambient sweep (``make sweep``, schematic) gives vgn's mean and the
+extremes of vout at 20% modulation over the last millisecond of each run.
 
 .. list-table::
    :header-rows: 1
@@ -25,38 +26,67 @@ vout over the last millisecond of each run.
    * - tt
      - 4 nA
      - 180
-     - 126
-     - 232
+     - 117
+     - 241
+   * - tt
+     - 100 nA
+     - 241
+     - 130
+     - 349
    * - tt
      - 4 uA
-     - 296
-     - 158
-     - 434
+     - 286
+     - 159
+     - 410
    * - ss_cold
      - 4 nA
-     - 310
-     - 248
-     - 370
+     - 309
+     - 228
+     - 388
+   * - ss_cold
+     - 100 nA
+     - 363
+     - 237
+     - 486
    * - ss_cold
      - 4 uA
-     - 427
-     - 278
-     - 580
+     - 403
+     - 262
+     - 545
    * - ff_hot
      - 4 nA
-     - 55
-     - 37
-     - 42
+     - 52
+     - 34
+     - 36
+   * - ff_hot
+     - 100 nA
+     - 100
+     - 54
+     - 138
    * - ff_hot
      - 4 uA
-     - 158
-     - 69
-     - 258
+     - 160
+     - 72
+     - 249
 
-At ff_hot the window is closed: vgn at 4 nA sits at 55 mV and the carrier
-at vout is lost (see the pending list). At ss_cold and 4 uA the peak of
-580 mV stays inside the buffer's input range, which reaches 0.74 V at
-1.08 V and 0 C.
+At ff_hot the window is closed: vgn at 4 nA sits at 52 mV and the carrier
+at vout is lost, and at 4 uA the trough of 72 mV leaves N2 in triode. At
+tt the lowest trough over the whole sweep is 109 mV at 10 nA. At ss_cold
+and 4 uA the peak of 545 mV stays inside the buffer's input range, which
+reaches 0.74 V at 1.08 V and 0 C.
+
+Layout
+------
+.. image:: layout.png
+
+The drawn top (``make plots``, from the Magic scripts), 63,800 um2. The
+17-unit filter capacitor is on the left, the servo's two C_s arrays and
+the averager's unit along the bottom, and the input_mirror with its four
+coupling units in the middle, with the buffer, the follower and the bias
+reference on its right. DRC is clean in the kit's KLayout deck and netgen
+matches the top with 114 devices. The extraction puts 107 fF on vgn,
+38 fF on vout and 80 fF on pd, against the 40, 15 and 30 fF of wire load
+estimated between the cells.
 
 Blocks
 ------

@@ -211,3 +211,23 @@ output turnaround raises V_A at vout to about 3.7 V (a 0.7 V swing at
 within 0.11 V of vdd at ff_hot unless vout carries more capacitance. The
 leg still needs a series device held off below the onset. Not adopted
 yet: it changes four of the six cells and the buffer's input pair.
+
+Device probes on extracted cells
+--------------------------------
+Once input_mirror and current_filter were drawn, the block bench and the
+rejection bench stopped with "no such device", because the extraction
+numbers every finger as a device of its own and the benches read P0, the
+leg and N1 by name. Fix: the block benches read port currents through
+series sources that the bench itself places (P2 copies P0, P1 feeds N1),
+and the rejection bench no longer prints the N1 current, which ``make
+mirror_law`` gives.
+
+Transient operating point of the function run
+---------------------------------------------
+On the extracted leaves the function bench's own operating point
+converged, but the transient's operating point failed at tt and fell back
+to a transient one, which the benches now refuse. The ambient sweep had
+met the same fallback at ss_cold and 10 nA on the schematic, where it
+ended with vout at 2 mV. Fix: the function and sweep benches run with a
+gmin of 1e-14 instead of the default 1e-12, which converges and puts less
+false leakage on the pA nodes of the servo.

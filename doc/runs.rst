@@ -1,15 +1,22 @@
 Longer runs
 ===========
 
-These runs are outside CI. Every figure is from the schematic netlists
-(xschem cells, estimated wire loads), simulated by ``signoff sim`` on the
-kit's corner models.
+These runs are outside CI, simulated by ``signoff sim`` on the kit's
+corner models. Each section says which circuit it ran on. Two circuit
+versions appear: the trim tail of offset_servo with four N1 fingers and
+all leaves as schematics (the first runs after the law moved to pd), and
+the present circuit, with three fingers and the drawn leaves extracted.
+The servo's finger count does not enter the bypass law, the sweep's
+window or the operating-point check beyond a few mV of offset.
 
 Bypass law at every corner
 --------------------------
 ``make mirror_law`` runs the input_mirror block bench (input_mirror,
-level_follower, current_filter and bias_reference, no servo) at each corner
-and prints the N1 current, the leg's ratio r and P0's share of the input.
+level_follower, current_filter and bias_reference, no servo) at each corner,
+on the extracted input_mirror, level_follower, current_filter and
+bias_reference. It prints the N1 current (P1's current into the filter),
+the leg's ratio r and P0's share of the input, both read through P2, which
+copies P0.
 
 .. list-table::
    :header-rows: 1
@@ -17,130 +24,259 @@ and prints the N1 current, the leg's ratio r and P0's share of the input.
    * - Level
      - I_N1 tt (nA)
      - r tt
-     - P0 share tt
+     - share tt
      - I_N1 ss_cold (nA)
      - r ss_cold
-     - P0 share ss_cold
+     - share ss_cold
      - I_N1 ff_hot (nA)
      - r ff_hot
-     - P0 share ff_hot
+     - share ff_hot
    * - 4 nA
      - 0.25
-     - 0.31
-     - 0.76
-     - 0.30
-     - 0.065
-     - 0.94
-     - 0.28
-     - 5.5
-     - 0.15
-   * - 40 nA
-     - 0.96
-     - 2.3
-     - 0.30
-     - 1.7
-     - 0.84
-     - 0.54
+     - 0.23
+     - 0.81
+     - 0.29
+     - 0.076
+     - 0.93
+     - 0.19
+     - 0.68
      - 0.60
-     - 6.9
-     - 0.13
-   * - 400 nA
-     - 2.7
-     - 11.0
-     - 0.083
-     - 5.6
-     - 4.6
-     - 0.18
+   * - 40 nA
+     - 1.02
+     - 2.0
+     - 0.33
+     - 1.24
      - 1.5
-     - 22.4
-     - 0.043
+     - 0.40
+     - 0.42
+     - 6.3
+     - 0.14
+   * - 400 nA
+     - 2.49
+     - 11.4
+     - 0.081
+     - 3.15
+     - 8.8
+     - 0.10
+     - 1.73
+     - 16.7
+     - 0.056
    * - 4 uA
-     - 7.2
-     - 43.0
-     - 0.023
-     - 16.9
-     - 17.6
-     - 0.054
-     - 4.0
-     - 82.1
-     - 0.012
+     - 5.46
+     - 55
+     - 0.018
+     - 7.42
+     - 41
+     - 0.024
+     - 4.04
+     - 75
+     - 0.013
    * - 20 uA
-     - 17.6
-     - 89.3
-     - 0.011
-     - 61.7
-     - 24.5
-     - 0.039
-     - 9.3
-     - 174
-     - 0.0057
+     - 9.75
+     - 157
+     - 0.0063
+     - 15.1
+     - 101
+     - 0.0098
+     - 6.66
+     - 230
+     - 0.0043
 
-At tt the N1 current grows 29 times from 4 nA to 4 uA. P0 keeps 0.76 of
-the input at 4 nA at tt, short of the 0.8 of the budget, and 0.94 at
-ss_cold. The law fails at ff_hot, where the leg cannot turn off, and loses
-its slope at ss_cold above 400 nA (see the design failures).
+The N1 current grows 22 times from 4 nA to 4 uA at tt and 26 times at
+ss_cold. P2 reads about 5% above P0 at tt because of its higher drain
+voltage. At ff_hot it reads ten times P0, because P0's V_SD is only its
+V_SG of about 3 mV there, so the ff_hot share of 0.60 is P2's, while P0
+itself carries 0.06 of the input (the figure that the schematic's device
+currents gave).
 
 Servo margin and rejection over mismatch
 ----------------------------------------
 ``make servo_mc`` runs the stability and rejection benches at tt over 30
-fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``).
+fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``). It ran on
+the schematic with four trim fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Least
-     - Median
      - Greatest
      - Limit
      - Samples outside
-   * - pm_servo, worst of 4 nA and 4 uA (deg)
-     - 71.5
-     - 85.9
-     - 93.8
+   * - pm_servo at 4 nA, 100 nA, 400 nA and 4 uA (deg)
+     - 52.8
+     - 94.9
      - at least 45
-     - 0 of 30
+     - 0 of 120
    * - rejection at 4 uA (dB)
-     - 5.8
-     - 15.3
-     - 23.8
+     - 16.7
+     - 20.5
      - at least 14
-     - 11 of 30
+     - 0 of 30
 
-The servo keeps at least 71 degrees on every sample. The rejection at 4 uA does
-not: with single minimum-size units for N1 and its level_follower copy,
-the copy's error enters the cube law three times, and the N1 current at
-4 uA spreads with it. This stays open with the bypass law.
+Every sample keeps 14 dB at 4 uA. The review of the new law found 13.5 dB
+as the least of 30 samples at ss_cold, where this row is not judged.
 
-Servo beside a bare core
-------------------------
-``make servo_block`` runs the offset_servo block bench at tt: two copies of
-the core from the same photodiode current, one with the servo and one
-without, a deliberate mismatch current into vout, the servo loop opened at
-its vout input, and a start-up from a 100 us supply ramp.
+Start-up over mismatch
+----------------------
+``make startup_mc`` runs the startup bench at tt over 30 samples. It ran
+on the schematic with four trim fingers. Two samples settled (6 ms and
+13 ms), and 28 were still outside the band at the end of the 22 ms record.
+The comparators move their outputs on about 1 pA into 8.1 pF, so a die
+that needs a trim far from the balanced start takes tens of milliseconds
+or more. The nominal start-up with three fingers is 13.2 ms at tt, 6.1 ms
+at ss_cold and 14.8 ms at ff_hot. This stays open (see the pending list).
+
+Operating point against a transient
+-----------------------------------
+``make offset_check`` takes the offset bench's operating point at 100 nA
+and runs 40 ms of transient from it (schematic, four trim fingers). The
+operating point gives vout - vgn = -0.149 mV and the last millisecond of
+the transient -0.153 mV, a drift of 3.6 uV, so the operating point is a
+settled state of both loops.
+
+Ambient sweep
+-------------
+``make sweep`` converts a 20% carrier at twelve levels from 4 nA to 20 uA
+at each corner (schematic, four trim fingers). Gain is in mV/nA of carrier
+at out, THD in %, and the window in mV over the last millisecond.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - 4 nA
-     - 4 uA
-   * - loop gain at DC, crossing, margin
-     - 22, 15.5 Hz, 80.9 deg
-     - 221, 13.8 Hz, 88.6 deg
-   * - gain with and without the servo (mV/nA)
-     - 71.3 and 72.1
-     - 0.173 and 0.173
-   * - THD at 10% with and without the servo (%)
-     - 0.52 and 0.53
-     - 0.78 and 0.78
-   * - rejection with and without the servo (dB)
-     - 44.2 and 44.3
-     - 16.5 and 16.5
+   * - Level
+     - gain tt
+     - THD tt
+     - gain ss_cold
+     - THD ss_cold
+     - gain ff_hot
+     - THD ff_hot
+   * - 4 nA
+     - 74.0
+     - 1.89
+     - 96.2
+     - 2.47
+     - 0.62
+     - 1.20
+   * - 10 nA
+     - 45.6
+     - 1.74
+     - failed
+     - failed
+     - 0.76
+     - 2.69
+   * - 20 nA
+     - 24.8
+     - 1.52
+     - 28.5
+     - 1.47
+     - 1.08
+     - 5.87
+   * - 40 nA
+     - 12.9
+     - 1.44
+     - 14.7
+     - 1.39
+     - 1.69
+     - 12.1
+   * - 100 nA
+     - 5.29
+     - 1.56
+     - 6.04
+     - 1.50
+     - 1.80
+     - 17.0
+   * - 200 nA
+     - 2.69
+     - 1.70
+     - 3.06
+     - 1.64
+     - 1.25
+     - 16.3
+   * - 400 nA
+     - 1.37
+     - 1.87
+     - 1.55
+     - 1.81
+     - 0.75
+     - 14.8
+   * - 1 uA
+     - 0.561
+     - 2.11
+     - 0.635
+     - 2.09
+     - 0.351
+     - 12.9
+   * - 2 uA
+     - 0.289
+     - 2.35
+     - 0.327
+     - 2.39
+     - 0.193
+     - 11.9
+   * - 4 uA
+     - 0.152
+     - 2.70
+     - 0.172
+     - 2.83
+     - 0.105
+     - 11.4
+   * - 10 uA
+     - 0.0684
+     - 3.61
+     - 0.0773
+     - 3.88
+     - 0.0482
+     - 12.1
+   * - 20 uA
+     - 0.0391
+     - 4.92
+     - 0.0440
+     - 5.31
+     - 0.0272
+     - 14.1
 
-A mismatch current of 20% and 40% of P2's current, either sign, leaves
-0.78 mV at 100 nA and 0.86 mV at 4 nA. The servo draws 2.8 nA at 4 nA, and
-the start-up at 4 nA settles in 2.7 ms on a nominal die. Block runs with a
-40% mismatch current during start-up, made while the servo was designed and
-not kept as a bench, settled in 27 ms (+40%) and 96 ms (-40%), because the
-comparators slew on 2.5 pA with no boost.
+At tt and ss_cold the carrier holds from 4 nA to 20 uA with THD below 5%
+up to 10 uA. At ss_cold and 10 nA the operating point failed and fell
+back to a transient one, which ended with vout at 2 mV. That run is
+listed as failed: the benches now refuse a transient operating point, and
+the sweep now runs with a gmin of 1e-14, which was not rerun. At ff_hot
+the carrier is lost at 4 nA and THD is above 5% from 20 nA up, for the
+reasons in the pending list.
+
+Crossings
+---------
+``make crossings`` runs each block's shortest bench at the crossings of
+``runs/crossings.toml``. A first pass on the schematic with four trim
+fingers covered five crossings before it was stopped for the change to
+three fingers and the extracted leaves; it was not rerun. Its rejection
+figures at 4 uA and 20 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - rejection (dB)
+     - at 20 uA (dB)
+   * - ss_cold (ss, 0 C, 1.08 V, wcs)
+     - 16.1
+     - 10.4
+   * - ff_hot_low (ff, 70 C, 1.08 V, bcs)
+     - 17.7
+     - 14.4
+   * - ff_hot_wcs (ff, 70 C, 1.32 V, wcs)
+     - 19.5
+     - 16.5
+   * - ss_cold_bcs (ss, 0 C, 1.08 V, bcs)
+     - 14.4
+     - 8.9
+   * - sf_cold (sf, 0 C, 1.08 V)
+     - 16.7
+     - 11.5
+
+In the same pass the bias_reference and output_buffer block benches worked
+at every crossing they reached (copy current 52 to 58 nA, buffer margin 90
+degrees). The review of the new law worked more crossings by hand and
+simulation: at 70 C the leg stays on in every process (tt 18.5 mV/nA, sf
+12.9 mV/nA), THD at 4 uA is 5.4% at fs, 70 C and 1.32 V, and the operating
+point fails at sf_cold and 4 nA. These stay in the pending list.

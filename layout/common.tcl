@@ -57,3 +57,41 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# Rows of 20 bias fingers (0.5u/2u, gates on vbp) with buses between and
+# around the rows, alternating vdd and the drain net, so each row sends its
+# sources one way and its drains the other
+proc bias_rows {name rows pitch row_pitch edge vbp_x vdd_x drain_x} {
+    set finger [device sg13_lv_pmos w 0.5 l 2 nf 20 conn_gates 1 viagate 0]
+    for {set row 0} {$row < $rows} {incr row} {
+        place $finger ${name}_$row 0 [expr {-$row * $row_pitch}]
+    }
+
+    for {set bus 0} {$bus <= $rows} {incr bus} {
+        set y [expr {$row_pitch / 2.0 - $bus * $row_pitch}]
+        if {$bus % 2} {
+            rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$drain_x + 0.3}] [expr {$y + 0.3}]
+            via 2 $drain_x $y
+        } else {
+            rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y + 0.3}]
+            via 2 $vdd_x $y
+            tie nsc nsd [expr {-$edge + 0.5}] [expr {$edge - 0.5}] $y
+        }
+    }
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {-$row * $row_pitch}]
+        set up [expr {$y + $row_pitch / 2.0}]
+        set down [expr {$y - $row_pitch / 2.0}]
+        for {set region 0} {$region <= 20} {incr region} {
+            set x [expr {($region - 10) * $pitch}]
+            if {($region + $row) % 2} {
+                rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $up
+            } else {
+                rect m2 [expr {$x - 0.1}] $down [expr {$x + 0.1}] $y
+            }
+        }
+        rect m1 $vbp_x [expr {$y + 0.39}] [expr {-$edge}] [expr {$y + 0.55}]
+        stack 1 3 $vbp_x [expr {$y + 0.47}]
+    }
+}

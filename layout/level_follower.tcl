@@ -6,42 +6,12 @@ load level_follower -silent
 # bias rows
 set pitch 2.38
 set row_pitch 3.2
-set bias [device sg13_lv_pmos w 0.5 l 2 nf 20 conn_gates 1 viagate 0]
-for {set row 0} {$row < 2} {incr row} {
-    place $bias xb_$row 0 [expr {-$row * $row_pitch}]
-}
 set edge [expr {10 * $pitch}]
 set vbp_x [expr {-$edge - 1.4}]
 set vdd_x [expr {$edge + 1.5}]
 set out_x [expr {$edge + 3.0}]
 
-# buses above, between and below the rows: vdd, out, vdd
-for {set bus 0} {$bus <= 2} {incr bus} {
-    set y [expr {$row_pitch / 2.0 - $bus * $row_pitch}]
-    if {$bus == 1} {
-        rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$out_x + 0.3}] [expr {$y + 0.3}]
-        via 2 $out_x $y
-    } else {
-        rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y + 0.3}]
-        via 2 $vdd_x $y
-        tie nsc nsd [expr {-$edge + 0.5}] [expr {$edge - 0.5}] $y
-    }
-}
-for {set row 0} {$row < 2} {incr row} {
-    set y [expr {-$row * $row_pitch}]
-    set up [expr {$y + $row_pitch / 2.0}]
-    set down [expr {$y - $row_pitch / 2.0}]
-    for {set region 0} {$region <= 20} {incr region} {
-        set x [expr {($region - 10) * $pitch}]
-        if {($region + $row) % 2} {
-            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $up
-        } else {
-            rect m2 [expr {$x - 0.1}] $down [expr {$x + 0.1}] $y
-        }
-    }
-    rect m1 $vbp_x [expr {$y + 0.39}] [expr {-$edge}] [expr {$y + 0.55}]
-    stack 1 3 $vbp_x [expr {$y + 0.47}]
-}
+bias_rows xb 2 $pitch $row_pitch $edge $vbp_x $vdd_x $out_x
 rect m3 [expr {$vbp_x - 0.3}] [expr {-$row_pitch - 0.5}] [expr {$vbp_x + 0.3}] 0.67
 rect m3 [expr {$vdd_x - 0.3}] [expr {-1.5 * $row_pitch}] [expr {$vdd_x + 0.3}] [expr {0.5 * $row_pitch}]
 rect nwell [expr {-$edge - 0.7}] [expr {-1.5 * $row_pitch - 0.6}] [expr {$edge + 0.7}] [expr {0.5 * $row_pitch + 0.6}]

@@ -6,43 +6,12 @@ load output_buffer -silent
 # tail source rows
 set pitch_tail 2.38
 set row_pitch 3.2
-set tail_source [device sg13_lv_pmos w 0.5 l 2 nf 20 conn_gates 1 viagate 0]
-for {set row 0} {$row < 5} {incr row} {
-    place $tail_source xm1_$row 0 [expr {-$row * $row_pitch}]
-}
 set edge [expr {10 * $pitch_tail}]
 set vbp_x [expr {-$edge - 1.4}]
 set vdd_x [expr {$edge + 1.5}]
 set tail_x [expr {$edge + 3.0}]
 
-# Buses lie between the rows and alternate vdd and tail, so each row sends
-# its sources one way and its drains the other
-for {set bus 0} {$bus <= 5} {incr bus} {
-    set y [expr {$row_pitch / 2.0 - $bus * $row_pitch}]
-    if {$bus % 2} {
-        rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$tail_x + 0.3}] [expr {$y + 0.3}]
-        via 2 $tail_x $y
-    } else {
-        rect m2 [expr {-$edge - 0.3}] [expr {$y - 0.3}] [expr {$vdd_x + 0.3}] [expr {$y + 0.3}]
-        via 2 $vdd_x $y
-        tie nsc nsd [expr {-$edge + 0.5}] [expr {$edge - 0.5}] $y
-    }
-}
-for {set row 0} {$row < 5} {incr row} {
-    set y [expr {-$row * $row_pitch}]
-    set up [expr {$y + $row_pitch / 2.0}]
-    set down [expr {$y - $row_pitch / 2.0}]
-    for {set region 0} {$region <= 20} {incr region} {
-        set x [expr {($region - 10) * $pitch_tail}]
-        if {($region + $row) % 2} {
-            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $up
-        } else {
-            rect m2 [expr {$x - 0.1}] $down [expr {$x + 0.1}] $y
-        }
-    }
-    rect m1 $vbp_x [expr {$y + 0.39}] [expr {-$edge}] [expr {$y + 0.55}]
-    stack 1 3 $vbp_x [expr {$y + 0.47}]
-}
+bias_rows xm1 5 $pitch_tail $row_pitch $edge $vbp_x $vdd_x $tail_x
 rect m3 [expr {$vbp_x - 0.3}] [expr {-4 * $row_pitch}] [expr {$vbp_x + 0.3}] 0.47
 rect m3 [expr {$vdd_x - 0.3}] [expr {-3.5 * $row_pitch}] [expr {$vdd_x + 0.3}] [expr {0.5 * $row_pitch}]
 rect nwell [expr {-$edge - 0.7}] [expr {-4 * $row_pitch - 0.8}] [expr {$edge + 0.7}] [expr {0.5 * $row_pitch + 0.6}]

@@ -53,64 +53,76 @@ pulled vgn back.
 
 ## Results
 
-All figures come from the schematic netlists (the xschem cells with estimated
-wire loads), in `signoff run signoff/mendrange.toml` as CI runs it. None is
-from an extracted layout or from the model, neither of which exists yet.
-The offset rows are 3 sigma about the mean over 30 fixed-seed mismatch
-samples at tt.
+The figures come from `signoff run signoff/mendrange.toml` as CI runs it.
+Every bench simulates the extracted netlists of the six drawn leaves, wired
+by the hand-written core in spice/ with its estimated wire loads between
+cells. The drawn top is checked apart (`signoff/front_end.toml`), and its
+function row runs on the extracted top. Nothing comes from a model, which is
+not written yet. The offset rows are 3 sigma about the mean over 30
+fixed-seed mismatch samples at tt, on the schematic of offset_servo.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_4n | at least 20 mV/nA | 63.7 | 73.3 | 1.94 | pending (ff_hot) |
-| gain_ratio | at least 40 dB | 51.6 | 52.0 | 23.7 | pending (ff_hot) |
-| thd_4n | at most 5 % | 1.41 | 1.50 | 2.85 | met |
-| thd_4u | at most 5 % | 1.81 | 3.65 | 12.4 | pending (ff_hot) |
-| rejection | at least 14 dB | 16.4 | 9.54 | 17.9 | pending (ss_cold) |
-| offset | within 40 mV | -18.8 to +26.9 | | | met |
-| noise | at most 150 fA/rtHz | 113 | 114 | 449 | pending (ff_hot) |
-| supply (tt only) | at most 500 nA | 80.8 | | | met |
-| function_typical (tt only) | at least 4 mV | 25.1 | | | met |
-| function | at least 4 mV | 25.1 | 28.9 | 0.77 | pending (ff_hot) |
-| stability_input | at least 45 deg | 58.0 | 76.9 | 55.4 | met (worse of vsh and leg gate) |
-| stability_servo | at least 45 deg | 80.8 | 84.6 | 94.0 | met |
-| stability_buffer | at least 45 deg | 89.5 | 89.6 | 91.1 | met |
-| stability_leg (own row) | at least 45 deg | 99.7 | 101.6 | 100.8 | met |
-| startup | at most 20 ms | 2.9 | 3.2 | 14.8 | met; at ff_hot the 4 nA carrier it settles to is lost (see function) |
+| gain_4n | at least 20 mV/nA | 64.7 | 82.6 | 0.62 | pending (ff_hot) |
+| gain_ratio | at least 40 dB | 52.5 | 53.6 | 14.5 | pending (ff_hot) |
+| thd_4n | at most 5 % | 1.79 | 2.19 | 1.24 | met |
+| thd_4u | at most 5 % | 2.78 | 2.88 | 11.5 | pending (ff_hot) |
+| rejection | at least 14 dB | 18.8 | 16.2 | 18.0 | met |
+| offset | within 40 mV | -20.8 to +28.9 | | | met |
+| noise | at most 150 fA/rtHz | 101 | 100 | 1173 | pending (ff_hot) |
+| supply (tt only) | at most 500 nA | 86.3 | | | met |
+| function_typical (tt only) | at least 4 mV | 26.1 | | | met |
+| function | at least 4 mV | 26.1 | 32.6 | 0.23 | pending (ff_hot) |
+| function_drawn (extracted top) | at least 4 mV | 26.1 | 33.7 | 0.23 | pending (ff_hot) |
+| stability_input (4 levels) | at least 45 deg | 105 | 105 | 107 | met |
+| stability_servo (4 levels) | at least 45 deg | 71.1 | 79.9 | 95.0 | met |
+| stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
+| stability_leg (own row) | at least 45 deg | 105 | 105 | 107 | met |
+| startup | at most 20 ms | 13.2 | 6.1 | 14.8 | met on a nominal die; slow over mismatch (pending) |
 | model_agreement | at most 1.5 dB | | | | pending (no model) |
 | model_gain_4n | at least 20 mV/nA | | | | pending (no model) |
-| offset_open (stretch) | reported | -530 to +557 | | | reported |
-| step_down (stretch) | at most 5 ms | 7.3 | 5.3 | 3.5 | missed |
-| rejection_20u (stretch) | at least 14 dB | 9.26 | 2.51 | 12.8 | missed |
+| offset_open (stretch) | reported | -530 to +424 | | | reported |
+| step_down (stretch) | at most 5 ms | 8.3 | 9.0 | 3.4 | missed |
+| rejection_20u (stretch) | at least 14 dB | 14.0 | 10.5 | 15.0 | missed at ss_cold |
 
-Every row is met at tt except the two model rows. The fast-hot corner loses
-the 4 nA conversion because the PMOS units conduct 0.17 nA at V_SG = 0 at
-70 C, and the slow-cold corner loses rejection at 4 uA because the bypass
-law runs out of headroom; `signoff/pending` gives each reason. The longer
-runs outside CI are in doc/runs.rst: over mismatch the servo keeps at least
-71 degrees of margin, but the 4 uA rejection falls below 14 dB on 11 of 30
-samples.
+The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
+the table gives the worst of the four. Every binding row is met at tt and
+ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
+leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C, and THD at 4 uA
+because vgn there leaves N2 too little drain voltage. The note "Bypass law
+sensed at the photodiode" gives the numbers and the next step, and "Longer
+runs" records the runs outside CI (law, mismatch, start-up over mismatch,
+ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
+its own configuration in signoff/ with DRC, LVS and one row on its block
+bench.
 
 ## Use
 
 `make run` converts a 10% carrier at 4 nA and 4 uA at the typical corner and
 prints the gain and THD (its `gain_4n` and `thd_4n` lines). `make check`
-runs what CI runs: the netlists from the xschem schematics, the Tcl
-measurement tests and the sign-off.
+runs what CI runs: the netlists from the xschem schematics, the layouts from
+the Magic scripts, the Tcl measurement tests, and `signoff run` on every
+configuration in signoff/. The longer runs are `make mirror_law`, `make
+servo_mc`, `make startup_mc`, `make sweep`, `make crossings` and `make
+offset_check`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, as
-well as ngspice 45, xschem, Tcl 8.6 with tcllib and the IHP SG13G2 kit under
-PDK_ROOT. The last line of `signoff run` gives the verdict, and only
-SIGNOFF PASS is signed off. Until every row is met, the run ends in SIGNOFF
-OPEN and the open items stand in `signoff/pending`, which CI prints.
+well as ngspice 45, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcllib and
+the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the
+verdict, and only SIGNOFF PASS is signed off. Until every row is met, the
+front end's run ends in SIGNOFF OPEN and the open items stand in
+`signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the six leaf cells |
-| spice/ | front_end, which wires the cells by hand |
+| spice/ | front_end_core, which wires the cells by hand, front_end with the estimated wire loads, and the drawn top's netlist |
+| layout/ | one Magic Tcl script per leaf and one for the top, with their make rules |
 | benches/ | the ngspice benches and the bench photodiode; blocks/ holds block benches |
 | tcl/ | the carrier, THD, phase-margin and settling measurements, and the benches' post scripts |
-| tests/ | tcltest tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and longer runs |
+| tests/ | tcltest tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the front end's configuration, one per drawn cell, the locked limits and the pending list |
+| runs/ | configurations of the longer runs: mismatch and crossings |
+| doc/ | datasheet, design review, the bypass law note, design failures and longer runs |
