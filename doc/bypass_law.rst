@@ -62,7 +62,7 @@ The law's loop is local: pd, the copies, the chain and the leg, with the
 dominant pole at the leg drive. vgn is no longer in it, so the filter
 corner is gm(N1) / (2 pi C) alone, and the servo corrects the mirror
 mismatch without help from the law. Its standing currents are therefore
-raised from two to four N1 fingers.
+raised from two to three N1 fingers.
 
 The conflicts at their worst corners
 ------------------------------------
