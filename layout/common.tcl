@@ -60,8 +60,16 @@ proc pin {name layer x y} {
 
 # Rows of 20 bias fingers (0.5u/2u, gates on vbp) with buses between and
 # around the rows, alternating vdd and the drain net, so each row sends its
-# sources one way and its drains the other
-proc bias_rows {name rows pitch row_pitch edge vbp_x vdd_x drain_x} {
+# sources one way and its drains the other. Returns the geometry as a dict
+# (pitch row_pitch edge vbp_x vdd_x drain_x) for the caller's wiring.
+proc bias_rows {name rows} {
+    set pitch 2.38
+    set row_pitch 3.2
+    set edge [expr {10 * $pitch}]
+    set vbp_x [expr {-$edge - 1.4}]
+    set vdd_x [expr {$edge + 1.5}]
+    set drain_x [expr {$edge + 3.0}]
+
     set finger [device sg13_lv_pmos w 0.5 l 2 nf 20 conn_gates 1 viagate 0]
     for {set row 0} {$row < $rows} {incr row} {
         place $finger ${name}_$row 0 [expr {-$row * $row_pitch}]
@@ -94,4 +102,6 @@ proc bias_rows {name rows pitch row_pitch edge vbp_x vdd_x drain_x} {
         rect m1 $vbp_x [expr {$y + 0.39}] [expr {-$edge}] [expr {$y + 0.55}]
         stack 1 3 $vbp_x [expr {$y + 0.47}]
     }
+    return [dict create pitch $pitch row_pitch $row_pitch edge $edge \
+        vbp_x $vbp_x vdd_x $vdd_x drain_x $drain_x]
 }

@@ -4,14 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 load level_follower -silent
 
 # bias rows
-set pitch 2.38
-set row_pitch 3.2
-set edge [expr {10 * $pitch}]
-set vbp_x [expr {-$edge - 1.4}]
-set vdd_x [expr {$edge + 1.5}]
-set out_x [expr {$edge + 3.0}]
-
-bias_rows xb 2 $pitch $row_pitch $edge $vbp_x $vdd_x $out_x
+set bias [bias_rows xb 2]
+dict with bias {}
+set out_x $drain_x
 rect m3 [expr {$vbp_x - 0.3}] [expr {-$row_pitch - 0.5}] [expr {$vbp_x + 0.3}] 0.67
 rect m3 [expr {$vdd_x - 0.3}] [expr {-1.5 * $row_pitch}] [expr {$vdd_x + 0.3}] [expr {0.5 * $row_pitch}]
 rect nwell [expr {-$edge - 0.7}] [expr {-1.5 * $row_pitch - 0.6}] [expr {$edge + 0.7}] [expr {0.5 * $row_pitch + 0.6}]

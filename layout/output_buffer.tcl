@@ -4,14 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 load output_buffer -silent
 
 # tail source rows
-set pitch_tail 2.38
-set row_pitch 3.2
-set edge [expr {10 * $pitch_tail}]
-set vbp_x [expr {-$edge - 1.4}]
-set vdd_x [expr {$edge + 1.5}]
-set tail_x [expr {$edge + 3.0}]
-
-bias_rows xm1 5 $pitch_tail $row_pitch $edge $vbp_x $vdd_x $tail_x
+set tail_rows [bias_rows xm1 5]
+dict with tail_rows {}
+set tail_x $drain_x
 rect m3 [expr {$vbp_x - 0.3}] [expr {-4 * $row_pitch}] [expr {$vbp_x + 0.3}] 0.47
 rect m3 [expr {$vdd_x - 0.3}] [expr {-3.5 * $row_pitch}] [expr {$vdd_x + 0.3}] [expr {0.5 * $row_pitch}]
 rect nwell [expr {-$edge - 0.7}] [expr {-4 * $row_pitch - 0.8}] [expr {$edge + 0.7}] [expr {0.5 * $row_pitch + 0.6}]
