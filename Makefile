@@ -44,14 +44,19 @@ build/netlists/%.spice: xschem/%.sch
 
 # checks
 
-.PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check
+.PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check model_sweep
 
-# what CI runs: every configuration in signoff/, each to its verdict
+# what CI runs: every configuration in signoff/, each to its verdict. The
+# configurations run side by side, because the front end's transients leave
+# cores idle near their end; each one's output is printed whole.
 configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+verdicts := $(patsubst signoff/%.toml,verdict-%,$(configs))
 check: netlists layout test
-	@status=0; for config in $(configs); do \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	$(MAKE) --no-print-directory --keep-going --jobs=$(words $(verdicts)) --output-sync=target $(verdicts)
+
+.PHONY: $(verdicts)
+$(verdicts): verdict-%:
+	signoff run signoff/$*.toml
 
 test:
 	tclsh tests/run_tests.tcl
@@ -70,6 +75,13 @@ offset_check: netlists
 sweep: netlists
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/mendrange.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
+
+# the model against the transistors at every half decade, and the model's
+# long spectrum at 100 nA, at every corner
+model_sweep: netlists layout
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/mendrange.toml model_sweep --corner $$corner --out build/model_sweep/$$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of runs/crossings.toml; a
@@ -100,12 +112,17 @@ mirror_law: netlists
 servo_block: netlists
 	signoff sim signoff/mendrange.toml servo_block --corner tt
 
-# datasheet plots: the function run at tt (needs gnuplot) and the layout
+# datasheet plots: the function run and the gain against ambient at tt,
+# and the layout; gnuplot comes from Debian's packages when it is missing
 .PHONY: plots
-plots: netlists
+plots: netlists layout
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	signoff sim signoff/mendrange.toml function --corner tt --out build/plots
 	tclsh doc/plots/plots.tcl build/plots/spec/function/tt/function.raw build/plots
 	cp build/plots/function.png doc/function.png
+	signoff sim signoff/mendrange.toml model_sweep --corner tt --out build/plots/model_sweep
+	tclsh doc/plots/gain.tcl build/plots/model_sweep/spec/model_sweep/tt/command.log build/plots
+	cp build/plots/gain.png doc/gain.png
 	$(MAKE) build/layout/front_end.gds
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/front_end.gds -rd png=doc/layout.png
 

@@ -143,6 +143,59 @@ Cell ports
      - vdd vss vp vn out vbp
      - front_end ties vn to out; the stability bench opens the loop there
 
+Model
+-----
+model/front_end.sv is a real-number SystemVerilog model of the signal path,
+advanced in steps of 1 us: the pd pole, the bypass law with its own loop
+corner, the filter node with C and N1 as a diode, the output node with its
+resistance and capacitance, the servo as one pole from vout - vgn to the
+trim current, and the buffer's closed-loop gain and pole. It holds no
+number of its own. The ``model`` bench runs block simulations of the
+extracted leaves at the corner (operating points at 4 nA, 40 nA, 100 nA,
+400 nA, 4 uA and 20 uA, the light-to-P2 transfer with vout held, and the
+admittances of vgn and vout at 10 kHz), writes the tables, builds the
+model with Verilator, and runs a long record: a 10% carrier carrying a
+2% heartbeat at 1.2 Hz, with the ambient stepping from 4 nA to 100 nA to
+4 uA and back, 3.5 s at each level. The record checks its own gain at each
+level, the same gain on the way back, and settling within 20 ms after each
+step. The bench then runs the transistors at 4 nA, 100 nA and 4 uA and
+compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model gain 4 nA / 100 nA / 4 uA (mV/nA)
+     - transistors (mV/nA)
+     - largest gap (dB)
+     - record's failed checks
+   * - tt
+     - 63.9 / 5.20 / 0.151
+     - 63.9 / 5.31 / 0.153
+     - 0.18
+     - 1 (100 nA to 4 nA settles in 21.7 ms)
+   * - ss_cold
+     - 80.8 / 5.88 / 0.170
+     - 81.7 / 6.01 / 0.173
+     - 0.20
+     - 1 (100 nA to 4 nA settles in 32 ms)
+   * - ff_hot
+     - 0.67 / 1.90 / 0.120
+     - 0.62 / 1.88 / 0.117
+     - 0.65
+     - 5 (the fast-hot corner's lost 4 nA conversion)
+
+.. image:: gain.png
+
+The plot is ``make plots``, from the ``model_sweep`` bench at tt: the model
+and the extracted leaves at every half decade (the longer runs give every
+corner). The table's figures are from ``signoff sim signoff/mendrange.toml
+model`` on the extracted leaves, as CI runs it. The record's slow step down from 100 nA to
+4 nA is the filter corner of 51 Hz at 4 nA together with the servo, the
+same tail that makes the step_down row a stretch. At ff_hot the model
+follows the transistors' lost conversion, because its tables come from the
+same block runs.
+
 Changes from the published design
 ---------------------------------
 The published 0.18 um converter ("Wide-Dynamic-Range and High-Sensitivity
@@ -159,4 +212,9 @@ leg shares the carrier in the ratio of the DC. The servo averages vout
 before two very slow comparators, and its trim currents are copied from N1,
 so its loop gain does not depend on the die's mismatch. The supply is
 1.2 V instead of 1.8 V, which is why the filter pair runs at minimum length
-and why the fast-hot corner is still open.
+and why the fast-hot corner is still open. The servo has no start-up boost:
+every boost tried rang at 4 nA or cost the servo's margin (see the design
+failures), so a die with large mismatch starts slowly. The carrier is 10 kHz,
+the LED rate that the specification sets. Rejection, offset, noise, supply current, stability,
+start-up, THD at both ends and the model's agreement are rows that the
+published design did not report.

@@ -138,18 +138,20 @@ covers it. Runs named ``signoff run`` are the CI run of
        where any unit spans only 100 to 300 between V_SG = 0 at 70 C and
        the top of weak inversion at 0 C.
      - Blocks gain_4n, gain_ratio, noise, function at ff_hot
-     - Not fixed. The law sensed at pd holds the leg gate at vdd below the
-       onset, and the 78 fingers still carry about 13 nA at V_SG = 0, so
-       P0 keeps 0.06 of the input at ff_hot and 4 nA. A lifted source or a
-       series device held off below the onset is needed, together with the
-       window of C4.
+     - Open after three recorded attempts (see the design failures). The
+       78 lv fingers carry about 13 nA at V_SG = 0, so P0 keeps 0.06 of
+       the input at ff_hot and 4 nA. An hv leg with a four-diode law kept
+       0.82 on the schematic, but the window of C4 then fails at ff_hot
+       and THD at 4 uA loses most of its margin at tt and ss_cold.
      - carrier and noise rows at ff_hot; ``make mirror_law``
    * - C2
      - The trough floor was set too low; the buffer's output device needs
        vout above 0.12 to 0.15 V.
      - Blocks thd_4u at ff_hot
-     - Not fixed. The swing at 4 uA is 0.2 V_A(N2), 125 mV at tt, and vgn
-       at ff_hot and 4 uA is 0.16 V, so THD there is 11%.
+     - Open after three recorded attempts. The swing at 4 uA is
+       0.2 V_A(N2), 125 mV at tt, and vgn at ff_hot and 4 uA is 0.16 V, so
+       THD there is 11%. An hv filter pair lifts vgn but doubles V_A, and
+       thd_4u then fails at tt and ss_cold.
      - carrier bench ``thd_4u``, ``vout_min_4u_20``; ``make sweep``
    * - C3
      - The rejection ceiling was taken at the easiest corner: 8 nA at 0 C
@@ -163,7 +165,8 @@ covers it. Runs named ``signoff run`` are the CI run of
      - Blocks thd_4u at ss_cold or ff_hot
      - Closed at tt and ss_cold (troughs 117 mV and 228 mV at 4 nA, peak
        545 mV at ss_cold and 4 uA, inside the buffer's 0.74 V). Open at
-       ff_hot, where vgn sits at 52 mV at 4 nA.
+       ff_hot, where vgn sits at 52 mV at 4 nA, after the attempts of C1
+       and C2.
      - datasheet window table from ``make sweep``
    * - C5
      - A replica error passes into the N1 current almost wholly for a stiff
@@ -200,14 +203,17 @@ covers it. Runs named ``signoff run`` are the CI run of
      - Blocks start-up on real dice
      - The trim tail went back to three fingers (see the design failures).
        A start-up boost that engaged only above 47 mV of averaged error
-       made the loop ring at 4 nA, so the start-up over mismatch stays open.
+       made the loop ring at 4 nA, and a matched trim stage with twice the
+       comparator slew started 3 of 5 samples but cost the margin, so the
+       start-up over mismatch stays open.
      - startup bench; ``make startup_mc``
    * - L3
      - The leg stays on at 70 C in every process, not only ff: at tt,
        70 C and 4 nA the gain is 18.5 mV/nA and the noise 199 fA/rtHz; at
        sf, 70 C 12.9 mV/nA.
      - Blocks gain_4n and noise at the hot end of the range
-     - Open, with C1.
+     - Open, with C1. On the extracted leaves P0 keeps 0.39 of the input
+       at 4 nA at sf_hot and 0.42 at fs_hot.
      - ``make crossings`` (sf_hot, fs_hot)
    * - L4
      - The NMOS turnaround copies PC1 at 1.5 times at tt and 4 nA and 1.28
@@ -224,7 +230,7 @@ covers it. Runs named ``signoff run`` are the CI run of
        and NT enters the follower's current.
      - Costs margin (the rows hold at their corners)
      - Open. A larger follower current against the PC2 and NT difference,
-       or a larger C.
+       or a larger C. On the extracted leaves the crossing reads 14.5 dB.
      - ``make crossings`` (ss_cold_bcs)
    * - L6
      - Rejection at 20 uA is 13.9 dB at tt and 10.4 dB at ss_cold; the law
@@ -243,6 +249,7 @@ covers it. Runs named ``signoff run`` are the CI run of
        transient one that is not a DC state (P1 at 7 pA against N1 at
        534 pA).
      - Doubt about what a bench reports
-     - Open. Benches should fail on a transient operating point, or seed
-       it from a DC sweep.
+     - Fixed in part. Every bench's post now fails on a transient
+       operating point, so such a run is reported as failed, never read.
+       The failure itself stays where it occurs (see the longer runs).
      - review runs at sf_cold

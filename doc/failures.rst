@@ -231,3 +231,92 @@ met the same fallback at ss_cold and 10 nA on the schematic, where it
 ended with vout at 2 mV. Fix: the function and sweep benches run with a
 gmin of 1e-14 instead of the default 1e-12, which converges and puts less
 false leakage on the pA nodes of the servo.
+
+The fast-hot corner, second attempt
+-----------------------------------
+The bypass leg was made an sg13_hv_pmos array (78 fingers of 1u/0.45u),
+which carries about 37 times less than the lv unit at V_SG = 0 at 70 C,
+with one hv diode in the law's chain so that the hv threshold cancels.
+With D1 alone as hv the law went flat (the lv drops move the hv leg by
+only about n_lv/n_hv), and no sizing met both ends: P0's share at ff_hot
+and 4 nA of 0.78 came with an N1 current of 13 nA at ss_cold and 4 uA.
+A fourth diode and a third follower (D1 hv down, follower up, D2 down,
+follower up, D3 and D4 down, leg drive up) restored the slope: P0 kept
+0.82 of the input at ff_hot and 4 nA, and the N1 current at 4 uA was
+4.7 nA at tt and 7.2 nA at ss_cold (schematic, ``mirror_law``). The
+whole front end then read at ff_hot a gain_4n of 4.9 mV/nA, thd_4n 6.2%
+and noise 225 fA/rtHz. The leg was off, but the full carrier now landed
+on a vout that sits at 40 to 52 mV. The hv leg's lower gm/I also raised
+thd_4u to 4.3% at tt and 4.4% at ss_cold. Not adopted: it fixes only the
+leg, at the cost of THD margin, and both margins at the law's two ends
+were about 2.5%.
+
+The fast-hot corner, third attempt
+----------------------------------
+The filter pair N1 and N2, N4 and the servo's trim tail were made
+sg13_hv_nmos units (0.3u/0.45u), N6 was removed, and the buffer was given
+an NMOS input pair, so that vgn sits at 0.23 to 0.53 V at 4 nA across
+the corners. The window held: with the leg removed at ff_hot the 4 nA
+carrier converted at 94 mV/nA with 1.0% THD. But the hv unit's Early
+voltage is 1.1 to 1.7 V instead of about 0.6 V, so the 20% swing at 4 uA
+doubled to about 0.27 V, and thd_4u read 5.5% at tt and 6.3% at ss_cold
+(4.3% at ff_hot). A minimum-length P2 would lower the resistance at vout,
+but it copies the 0.5 um P0 in a ratio that moves from 0.7 to 7 across
+the corners. The doubled resistance also took pm_servo at tt and 4 nA
+from 71 to 46 degrees. Not adopted.
+
+Together with the first attempt, these show what the fast-hot window
+needs: a leg that is off by a threshold difference (the hv leg of the
+second attempt) and a filter pair whose V_GS stays above 0.22 V at
+ff_hot while its Early voltage stays near 0.6 V. Neither the kit's lv
+NMOS (V_GS of 20 to 50 mV at sub-nA at ff_hot) nor its hv NMOS (V_A above
+1 V) is both, and the PMOS pair of the first attempt moves the window to
+the top rail, which changes four of the six cells.
+
+Start-up over mismatch, fourth attempt
+--------------------------------------
+A run of the needed comparator outputs showed that most of the start-up
+time goes into the trim stage's own mismatch: the nominal die needs
+gate7 - gate5 of -5 mV, but mismatched dice need up to 160 mV, because
+the minimum-size P7, P5 and N5 mirrors carry about 0.6 nA each against a
+net correction of 0.2 nA. The trim pair and its mirrors were made 8 to
+16 times larger, each comparator got a second tail stack (twice the
+slew), and one of the six C_s units on each gate was moved to vss, so
+that the gates power up near their final level and both comparators can
+drive. On the schematic at tt, 3 of 5 mismatch samples started within
+20 ms (none before), and the offset row read -11.0 to +15.7 mV. But the
+doubled comparator gain took pm_servo at 4 nA to 48.8 degrees nominal and
+below 45 degrees on 4 of 120 margins over 30 samples (least 32.3).
+Four tail stacks started every quick sample within 17 ms at 32 degrees,
+and a tail boost proportional to the comparator's steering fell into a
+limit cycle at 4 nA. Not adopted. A settling bound follows from the loop
+itself: with the crossover held below the filter pole at 4 nA (about
+45 Hz) and vout's error clamped by N4 at about 0.25 V, the comparators
+must travel less, which needs a trim stage whose standing current is
+small against the correction, or a local null of the trim stage at
+power-up that does not pass through the filter.
+
+Model gains 2 dB low at ss_cold
+-------------------------------
+The first model took P0's share of the carrier to be its share of the DC,
+and read P2's transfer from the light at 1 kHz with vout free to swing.
+Its gain at 4 nA was 2.1 dB below the transistors at ss_cold and 0.9 dB
+below at 4 uA at tt. Two causes: the leg's share of the carrier differs
+from its share of the DC by up to 30% (the law's loop has its own corner
+near 500 Hz, and the transfer keeps rising to the pd pole), and with vout
+swinging P2's read current carried its own rds and Miller currents, which
+the vout admittance counts again. Fix: the block run reads P2's transfer
+with vout held by an AC short and takes its peak as the carrier share, and
+the model splits P2's current into the law's share of the slow level and
+the carrier share of the rest. The model then meets the transistors'
+small-signal conversion within 0.1 dB at tt.
+
+Model record ending in NaN at ff_hot
+------------------------------------
+At ff_hot the step from 100 nA to 4 uA drove vgn past the exponential of
+N1 in one explicit step, and the record ended in NaN, which the first
+checks did not count because every comparison with NaN is false. Fix: the
+filter node is advanced with N1 linearised at the end of the step, and
+each check is written so that NaN fails it. The capacitance at vout is
+read at the lowest level only, because at 20 uA and ff_hot the 10 kHz
+admittance is all conductance and its imaginary part read negative.

@@ -5,7 +5,8 @@ These runs are outside CI, simulated by ``signoff sim`` on the kit's
 corner models. Each section says which circuit it ran on. Two circuit
 versions appear: the trim tail of offset_servo with four N1 fingers and
 all leaves as schematics (the first runs after the law moved to pd), and
-the present circuit, with three fingers and the drawn leaves extracted.
+the present circuit, with three fingers, run either on the schematics or
+with the drawn leaves extracted.
 The servo's finger count does not enter the bypass law, the sweep's
 window or the operating-point check beyond a few mV of offset.
 
@@ -247,36 +248,184 @@ reasons in the pending list.
 Crossings
 ---------
 ``make crossings`` runs each block's shortest bench at the crossings of
-``runs/crossings.toml``. A first pass on the schematic with four trim
-fingers covered five crossings before it was stopped for the change to
-three fingers and the extracted leaves; it was not rerun. Its rejection
-figures at 4 uA and 20 uA:
+``runs/crossings.toml``: the bias_reference and output_buffer block
+benches, the input_mirror block run (``mirror_law``), the offset_servo
+block bench and the rejection bench. It ran once on the present circuit,
+with every leaf extracted. The ss_cold row is the sign-off corner itself.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - rejection (dB)
+     - rejection at 4 uA (dB)
      - at 20 uA (dB)
+     - P0's share at 4 nA
+     - I_N1 at 4 uA (nA)
+     - bias copy (nA)
+     - pm_buffer (deg)
    * - ss_cold (ss, 0 C, 1.08 V, wcs)
-     - 16.1
-     - 10.4
+     - 16.2
+     - 10.5
+     - 0.93
+     - 7.42
+     - 52.5
+     - 90.3
    * - ff_hot_low (ff, 70 C, 1.08 V, bcs)
-     - 17.7
-     - 14.4
+     - 17.8
+     - 14.5
+     - 0.59
+     - 4.39
+     - 57.6
+     - 90.4
    * - ff_hot_wcs (ff, 70 C, 1.32 V, wcs)
-     - 19.5
-     - 16.5
-   * - ss_cold_bcs (ss, 0 C, 1.08 V, bcs)
-     - 14.4
-     - 8.9
-   * - sf_cold (sf, 0 C, 1.08 V)
+     - 19.7
      - 16.7
+     - 0.60
+     - 4.04
+     - 60.6
+     - 90.4
+   * - ss_cold_bcs (ss, 0 C, 1.08 V, bcs)
+     - 14.5
+     - 8.9
+     - 0.93
+     - 7.42
+     - 52.5
+     - 90.3
+   * - sf_cold (sf, 0 C, 1.08 V)
+     - 16.8
      - 11.5
+     - 0.88
+     - 6.40
+     - 53.7
+     - 90.3
+   * - sf_hot (sf, 70 C, 1.32 V)
+     - 20.9
+     - 16.5
+     - 0.39
+     - 4.86
+     - 57.6
+     - 90.5
+   * - fs_cold (fs, 0 C, 1.08 V)
+     - 16.8
+     - 11.5
+     - 0.90
+     - 6.24
+     - 52.8
+     - 90.1
+   * - fs_hot (fs, 70 C, 1.32 V)
+     - 20.5
+     - 16.6
+     - 0.42
+     - 4.47
+     - 55.3
+     - 90.3
 
-In the same pass the bias_reference and output_buffer block benches worked
-at every crossing they reached (copy current 52 to 58 nA, buffer margin 90
-degrees). The review of the new law worked more crossings by hand and
-simulation: at 70 C the leg stays on in every process (tt 18.5 mV/nA, sf
-12.9 mV/nA), THD at 4 uA is 5.4% at fs, 70 C and 1.32 V, and the operating
-point fails at sf_cold and 4 nA. These stay in the pending list.
+Rejection at 4 uA holds 14 dB at every crossing, least at ss with the bcs
+capacitor (14.5 dB, review finding L5). The bias reference starts within
+0.22 ms and its copy stays within 52 to 61 nA, and the buffer keeps 90
+degrees with 120 to 144 kHz of bandwidth everywhere. P0's share at 4 nA
+is read through P2, which over-reads P0 at 70 C (see the bypass law
+section): at every 70 C crossing the leg stays on, so the 4 nA gain is lost
+in every process at the hot end, not only at ff_hot (finding L3, listed in
+the pending list with the fast-hot corner).
+
+The offset_servo block bench is the slow one: on the extracted leaves it
+took 28 minutes at ss_cold, where its operating point failed and fell
+back to a transient one, which its post refuses, so that crossing gives
+no servo figure. A rerun with a gmin of 1e-14, the fix of the function
+bench, passed signoff's 30-minute limit without finishing.
+At ff 70 C with 1.08 V and with the wcs passives the servo's loop gain at
+4 nA stays below 1 (printed as 180 degrees) and its margin at 4 uA is 96.7
+and 95.1 degrees, with the averaged output 17 mV below vgn at 4 nA.
+
+Model against the transistors
+-----------------------------
+``make model_sweep`` runs the model bench's block runs, then the model and
+the transistors (extracted leaves) at every half decade of ambient with a
+10% carrier, and the model's 10 s spectrum at 100 nA with a 2% heartbeat at
+1.2 Hz. Gains are in mV/nA, and the gap is the model's in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - model tt
+     - transistors tt
+     - gap tt
+     - gap ss_cold
+     - model ff_hot
+     - transistors ff_hot
+     - gap ff_hot
+   * - 4 nA
+     - 63.9
+     - 63.9
+     - -0.01
+     - -0.09
+     - 0.668
+     - 0.619
+     - 0.65
+   * - 12.6 nA
+     - 32.8
+     - 36.2
+     - -0.86
+     - -0.11
+     - 1.15
+     - 0.831
+     - 2.84
+   * - 40 nA
+     - 12.5
+     - 12.8
+     - -0.21
+     - -0.22
+     - 1.99
+     - 1.66
+     - 1.58
+   * - 126 nA
+     - 4.14
+     - 4.22
+     - -0.17
+     - -0.18
+     - 1.65
+     - 1.73
+     - -0.36
+   * - 400 nA
+     - 1.35
+     - 1.37
+     - -0.15
+     - -0.17
+     - 0.847
+     - 0.826
+     - 0.21
+   * - 1.26 uA
+     - 0.452
+     - 0.450
+     - 0.05
+     - 0.05
+     - 0.320
+     - 0.318
+     - 0.04
+   * - 4 uA
+     - 0.151
+     - 0.153
+     - -0.12
+     - -0.14
+     - 0.120
+     - 0.117
+     - 0.24
+   * - 12.6 uA
+     - 0.0585
+     - 0.0566
+     - 0.28
+     - 0.10
+     - 0.0603
+     - 0.0445
+     - 2.64
+
+At tt and ss_cold the model stays within 0.9 dB of the transistors over the
+whole range. At ff_hot it misses by up to 2.8 dB at 12.6 nA and 12.6 uA,
+where the transistors' output is clipped (the fast-hot corner of the
+pending list) and the model, which is linear about each level's operating
+point apart from N1's exponential, is not. In the spectrum the heartbeat
+sidebands 1.2 Hz either side of 10 kHz sit at -40.0 dBc at every corner, as at the
+input, so the model passes the pulse unchanged; the second harmonic is
+-49.7 dBc at tt (-49.3 at ff_hot) and the third -95.6 dBc (-69.8).

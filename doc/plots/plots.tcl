@@ -24,7 +24,7 @@ set multiplot layout 2,1
 set xlabel 'time (ms)'
 set ylabel 'voltage (V)'
 set key top left
-set title 'Whole front end at tt: 4 nA, 100 nA and 4 uA with a 10% carrier (schematic, function bench)'
+set title 'Whole front end at tt: 4 nA, 100 nA and 4 uA with a 10% carrier (extracted leaves, function bench)'
 plot '$data' using 1:2 with lines lw 1 title 'out', '' using 1:3 with lines lw 2 title 'vgn'
 set title 'Zoom on the 4 nA carrier'
 set xrange \[2.5:3.0\]

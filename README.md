@@ -57,8 +57,9 @@ The figures come from `signoff run signoff/mendrange.toml` as CI runs it.
 Every bench simulates the extracted netlists of the six drawn leaves, wired
 by the hand-written core in spice/ with its estimated wire loads between
 cells. The drawn top is checked apart (`signoff/front_end.toml`), and its
-function row runs on the extracted top. Nothing comes from a model, which is
-not written yet. The offset rows are 3 sigma about the mean over 30
+function row runs on the extracted top. The model rows come from the
+real-number model in model/, whose tables the model bench takes from block
+runs of the same extracted leaves. The offset rows are 3 sigma about the mean over 30
 fixed-seed mismatch samples at tt. The figures are those of the CI run in a
 clean clone, where `make check` took 29 minutes on 8 cores.
 
@@ -80,8 +81,9 @@ clean clone, where `make check` took 29 minutes on 8 cores.
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 105 | 105 | 107 | met |
 | startup | at most 20 ms | 11.3 | 5.9 | 14.8 | met on a nominal die; slow over mismatch (pending) |
-| model_agreement | at most 1.5 dB | | | | pending (no model) |
-| model_gain_4n | at least 20 mV/nA | | | | pending (no model) |
+| model_agreement | at most 1.5 dB | 0.18 | 0.20 | 0.65 | met |
+| model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
+| model_record (stretch) | 0 failed checks | 1 | 1 | 5 | missed |
 | offset_open (stretch) | reported | -530 to +424 | | | reported |
 | step_down (stretch) | at most 5 ms | 8.3 | 9.0 | 3.2 | missed |
 | rejection_20u (stretch) | at least 14 dB | 14.0 | 10.5 | 15.0 | missed at ss_cold |
@@ -90,9 +92,9 @@ The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
 the table gives the worst of the four. Every binding row is met at tt and
 ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
 leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C, and THD at 4 uA
-because vgn there leaves N2 too little drain voltage. The note "Bypass law
-sensed at the photodiode" gives the numbers and the next step, and "Longer
-runs" records the runs outside CI (law, mismatch, start-up over mismatch,
+because vgn there leaves N2 too little drain voltage. The design failures record three attempts at the fast-hot
+corner (a PMOS filter pair, an hv leg with a four-diode law, an hv filter
+pair), none of which closed it, and "Longer runs" records the runs outside CI (law, mismatch, start-up over mismatch,
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
 its own configuration in signoff/ with DRC, LVS and one row on its block
 bench.
@@ -104,11 +106,12 @@ prints the gain and THD (its `gain_4n` and `thd_4n` lines). `make check`
 runs what CI runs: the netlists from the xschem schematics, the layouts from
 the Magic scripts, the Tcl measurement tests, and `signoff run` on every
 configuration in signoff/. The longer runs are `make mirror_law`, `make
-servo_mc`, `make startup_mc`, `make sweep`, `make crossings` and `make
-offset_check`.
+servo_mc`, `make startup_mc`, `make sweep`, `make crossings`, `make
+offset_check` and `make model_sweep` (the model against the transistors at
+every half decade, and the model's long spectrum).
 
 The project needs `signoff`, the sign-off tool installed on the machine, as
-well as ngspice 45, xschem, Magic, netgen, KLayout, Tcl 8.6 with tcllib and
+well as ngspice 45, xschem, Magic, netgen, KLayout, Verilator 5 with a C++ compiler, Tcl 8.6 with tcllib and
 the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. Until every row is met, the
 front end's run ends in SIGNOFF OPEN and the open items stand in
@@ -122,7 +125,8 @@ front end's run ends in SIGNOFF OPEN and the open items stand in
 | spice/ | front_end_core, which wires the cells by hand, front_end with the estimated wire loads, and the drawn top's netlist |
 | layout/ | one Magic Tcl script per leaf and one for the top, with their make rules |
 | benches/ | the ngspice benches and the bench photodiode; blocks/ holds block benches |
-| tcl/ | the carrier, THD, phase-margin and settling measurements, and the benches' post scripts |
+| model/ | the real-number SystemVerilog model and its Verilator benches |
+| tcl/ | the carrier, THD, phase-margin and settling measurements, the benches' post scripts, and the model benches |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the front end's configuration, one per drawn cell, the locked limits and the pending list |
 | runs/ | configurations of the longer runs: mismatch and crossings |
