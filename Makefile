@@ -112,8 +112,9 @@ mirror_law: netlists
 servo_block: netlists
 	signoff sim signoff/mendrange.toml servo_block --corner tt
 
-# datasheet plots: the function run and the gain against ambient at tt,
-# and the layout; gnuplot comes from Debian's packages when it is missing
+# datasheet plots: the function run, gain and noise at tt, rejection at
+# every corner, and the layout; gnuplot comes from Debian's packages
+# when it is missing
 .PHONY: plots
 plots: netlists layout
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
@@ -122,7 +123,11 @@ plots: netlists layout
 	cp build/plots/function.png doc/function.png
 	signoff sim signoff/mendrange.toml model_sweep --corner tt --out build/plots/model_sweep
 	tclsh doc/plots/gain.tcl build/plots/model_sweep/spec/model_sweep/tt/command.log build/plots
-	cp build/plots/gain.png doc/gain.png
+	signoff sim signoff/mendrange.toml rejection --corner tt,ss_cold,ff_hot --out build/plots/rejection
+	tclsh doc/plots/curves.tcl rejection build/plots/rejection build/plots
+	signoff sim signoff/mendrange.toml noise_spectrum --corner tt --out build/plots/noise
+	tclsh doc/plots/curves.tcl noise build/plots/noise build/plots
+	cp build/plots/gain.png build/plots/rejection.png build/plots/noise.png doc/
 	$(MAKE) build/layout/front_end.gds
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/front_end.gds -rd png=doc/layout.png
 

@@ -115,6 +115,11 @@ the schematic with four trim fingers.
      - at least 14
      - 0 of 30
 
+The servo margins were run again on the present circuit (three trim
+fingers, schematic, the same 30 seeds): the least of 120 margins is 43.6
+degrees, on sample 17 at 4 nA, and the other 119 are at least 45 degrees.
+That miss stands in the pending list.
+
 Every sample keeps 14 dB at 4 uA. The review of the new law found 13.5 dB
 as the least of 30 samples at ss_cold, where this row is not judged.
 
@@ -126,7 +131,10 @@ on the schematic with four trim fingers. Two samples settled (6 ms and
 The comparators move their outputs on about 1 pA into 8.1 pF, so a die
 that needs a trim far from the balanced start takes tens of milliseconds
 or more. The nominal start-up with three fingers is 13.2 ms at tt, 6.1 ms
-at ss_cold and 14.8 ms at ff_hot. This stays open (see the pending list).
+at ss_cold and 14.8 ms at ff_hot. On the present circuit (three fingers, schematic) the first five of the
+same samples were run again: none settled within 20 ms at both levels, and
+four were still outside the band at the end of the record. This stays open
+(see the pending list).
 
 Operating point against a transient
 -----------------------------------
@@ -336,7 +344,11 @@ no servo figure. A rerun with a gmin of 1e-14, the fix of the function
 bench, passed signoff's 30-minute limit without finishing.
 At ff 70 C with 1.08 V and with the wcs passives the servo's loop gain at
 4 nA stays below 1 (printed as 180 degrees) and its margin at 4 uA is 96.7
-and 95.1 degrees, with the averaged output 17 mV below vgn at 4 nA.
+and 95.1 degrees, with the averaged output 17 mV below vgn at 4 nA. At the
+other five crossings (ss_cold_bcs, sf and fs at both temperatures) the
+bench passed the 30-minute limit without finishing, so the servo block has
+no figure there. The offset_servo configuration's own run of this bench,
+with only the servo extracted, finishes at the three sign-off corners.
 
 Model against the transistors
 -----------------------------
