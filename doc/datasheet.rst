@@ -6,9 +6,191 @@ with a gain that falls as the ambient rises, so the 10 kHz carrier stays
 near 20 to 90 mV at out from 4 nA to 4 uA of ambient. The bypass leg beside
 the input diode takes a share of the input that grows as the square of the
 diode's current, and the filter gate holds the logarithm of what is left,
-which sets the gain. The results table is in the README, from ``signoff run
-signoff/mendrange.toml`` on the extracted leaves. The fast-hot corner is not
-closed yet.
+which sets the gain. The fast-hot corner is not closed yet.
+
+Ports and operating conditions
+------------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - supply
+     - ground
+   * - pd
+     - input
+     - photodiode cathode (0.5 pF photodiode in the benches)
+   * - ibias
+     - input
+     - 10 nA reference, drawn out of the pin
+   * - out
+     - output
+     - buffered output into a 1 pF sampling load
+
+The front end is specified from 0 to 70 C, for 4 nA to 4 uA of ambient
+photocurrent with a 10 kHz carrier of up to 20% modulation, and it draws
+86 nA at 4 nA and tt besides the photocurrent.
+
+Results
+-------
+The figures are from ``signoff run signoff/mendrange.toml`` in CI, on the
+extracted leaves, and the function_drawn row from ``signoff run
+signoff/front_end.toml`` on the extracted top. The model rows come from the
+model bench, whose model takes its tables from block runs of the same
+extracted leaves. The table is the README's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - gain_4n
+     - at least 20 mV/nA
+     - 63.9
+     - 81.7
+     - 0.62
+     - pending (ff_hot)
+   * - gain_ratio
+     - at least 40 dB
+     - 52.4
+     - 53.5
+     - 14.5
+     - pending (ff_hot)
+   * - thd_4n
+     - at most 5 %
+     - 1.77
+     - 2.18
+     - 1.24
+     - met
+   * - thd_4u
+     - at most 5 %
+     - 2.78
+     - 2.88
+     - 11.5
+     - pending (ff_hot)
+   * - rejection
+     - at least 14 dB
+     - 18.8
+     - 16.2
+     - 18.0
+     - met
+   * - offset
+     - within 40 mV
+     - -28.9 to +27.8
+     - 
+     - 
+     - met
+   * - noise
+     - at most 150 fA/rtHz
+     - 101
+     - 100
+     - 1173
+     - pending (ff_hot)
+   * - supply (tt only)
+     - at most 500 nA
+     - 86.3
+     - 
+     - 
+     - met
+   * - function_typical (tt only)
+     - at least 4 mV
+     - 25.2
+     - 
+     - 
+     - met
+   * - function
+     - at least 4 mV
+     - 25.2
+     - 32.3
+     - 0.24
+     - pending (ff_hot)
+   * - function_drawn (extracted top)
+     - at least 4 mV
+     - 26.1
+     - 33.7
+     - 0.23
+     - pending (ff_hot)
+   * - stability_input (4 levels)
+     - at least 45 deg
+     - 105
+     - 105
+     - 107
+     - met
+   * - stability_servo (4 levels)
+     - at least 45 deg
+     - 71.0
+     - 79.8
+     - 95.1
+     - met
+   * - stability_buffer (4 levels)
+     - at least 45 deg
+     - 89.3
+     - 89.1
+     - 91.1
+     - met
+   * - stability_leg (own row)
+     - at least 45 deg
+     - 105
+     - 105
+     - 107
+     - met
+   * - startup
+     - at most 20 ms
+     - 11.3
+     - 5.9
+     - 14.8
+     - met on a nominal die; slow over mismatch (pending)
+   * - model_agreement
+     - at most 1.5 dB
+     - 0.18
+     - 0.20
+     - 0.65
+     - met
+   * - model_gain_4n (model)
+     - at least 20 mV/nA
+     - 63.9
+     - 80.8
+     - 0.67
+     - pending (ff_hot)
+   * - model_gain_4n_typical (own row, model)
+     - at least 20 mV/nA
+     - 63.9
+     - 
+     - 
+     - met
+   * - model_record (stretch)
+     - 0 failed checks
+     - 1
+     - 1
+     - 5
+     - missed
+   * - offset_open (stretch)
+     - reported
+     - -530 to +424
+     - 
+     - 
+     - reported
+   * - step_down (stretch)
+     - at most 5 ms
+     - 8.3
+     - 9.0
+     - 3.2
+     - missed
+   * - rejection_20u (stretch)
+     - at least 14 dB
+     - 14.0
+     - 10.5
+     - 15.0
+     - missed at ss_cold
 
 Operating window
 ----------------
