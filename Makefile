@@ -72,10 +72,8 @@ offset_check: netlists
 	signoff sim signoff/mendrange.toml offset_transient --corner tt
 
 # the 20% carrier from 4 nA to 20 uA at every corner
-sweep: netlists
-	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/mendrange.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
-	done
+sweep: netlists layout
+	signoff sim signoff/mendrange.toml sweep --corner tt,ss_cold,ff_hot -j 3 --out build/sweep
 
 # the model against the transistors at every half decade, and the model's
 # long spectrum at 100 nA, at every corner
@@ -112,8 +110,8 @@ mirror_law: netlists
 servo_block: netlists
 	signoff sim signoff/mendrange.toml servo_block --corner tt
 
-# datasheet plots: the function run, gain and noise at tt, rejection at
-# every corner, and the layout; gnuplot comes from Debian's packages
+# datasheet plots: the function run, gain and noise at tt, rejection and
+# THD at every corner, and the layout; gnuplot comes from Debian's packages
 # when it is missing
 .PHONY: plots
 plots: netlists layout
@@ -127,7 +125,9 @@ plots: netlists layout
 	tclsh doc/plots/curves.tcl rejection build/plots/rejection build/plots
 	signoff sim signoff/mendrange.toml noise_spectrum --corner tt --out build/plots/noise
 	tclsh doc/plots/curves.tcl noise build/plots/noise build/plots
-	cp build/plots/gain.png build/plots/rejection.png build/plots/noise.png doc/
+	signoff sim signoff/mendrange.toml sweep --corner tt,ss_cold,ff_hot -j 3 --out build/plots/sweep
+	tclsh doc/plots/curves.tcl thd build/plots/sweep build/plots
+	cp build/plots/gain.png build/plots/rejection.png build/plots/noise.png build/plots/thd.png doc/
 	$(MAKE) build/layout/front_end.gds
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/front_end.gds -rd png=doc/layout.png
 

@@ -19,6 +19,7 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
+* 2 us steps, 50 a carrier period
 .options method=gear reltol=1e-4
 .control
 save v(out) v(xdut.vout) v(xdut.vgn)
@@ -27,7 +28,7 @@ save v(out) v(xdut.vout) v(xdut.vgn)
 alterparam idc = 4e-9
 reset
 op
-tran 1u 22m 0 1u
+tran 2u 22m 0 2u
 write startup_4n.raw v(out) v(xdut.vout) v(xdut.vgn)
 destroy all
 
@@ -35,7 +36,7 @@ destroy all
 alterparam idc = 4e-6
 reset
 op
-tran 1u 22m 0 1u
+tran 2u 22m 0 2u
 write startup_4u.raw v(out) v(xdut.vout) v(xdut.vgn)
 destroy all
 .endc

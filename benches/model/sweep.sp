@@ -16,6 +16,7 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
+* 2 us steps, 50 a carrier period
 .options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(out)
@@ -24,7 +25,7 @@ save v(out)
 alterparam idc = 4e-09
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_4n.raw v(out)
 destroy all
 
@@ -32,7 +33,7 @@ destroy all
 alterparam idc = 1.26491e-08
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_12n6.raw v(out)
 destroy all
 
@@ -40,7 +41,7 @@ destroy all
 alterparam idc = 4e-08
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_40n.raw v(out)
 destroy all
 
@@ -48,7 +49,7 @@ destroy all
 alterparam idc = 1.26491e-07
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_126n.raw v(out)
 destroy all
 
@@ -56,7 +57,7 @@ destroy all
 alterparam idc = 4e-07
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_400n.raw v(out)
 destroy all
 
@@ -64,7 +65,7 @@ destroy all
 alterparam idc = 1.26491e-06
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_1u26.raw v(out)
 destroy all
 
@@ -72,7 +73,7 @@ destroy all
 alterparam idc = 4e-06
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_4u.raw v(out)
 destroy all
 
@@ -80,7 +81,7 @@ destroy all
 alterparam idc = 1.26491e-05
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write sweep_12u6.raw v(out)
 destroy all
 .endc

@@ -16,6 +16,7 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
+* 2 us steps, 50 a carrier period
 .options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(out)
@@ -24,7 +25,7 @@ save v(out)
 alterparam idc = 4e-9
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write transistors_4n.raw v(out)
 destroy all
 
@@ -32,7 +33,7 @@ destroy all
 alterparam idc = 100e-9
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write transistors_100n.raw v(out)
 destroy all
 
@@ -40,7 +41,7 @@ destroy all
 alterparam idc = 4e-6
 reset
 op
-tran 1u 4m 0 1u
+tran 2u 4m 0 2u
 write transistors_4u.raw v(out)
 destroy all
 .endc

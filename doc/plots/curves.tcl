@@ -1,6 +1,7 @@
 # Datasheet curves from bench runs: tclsh curves.tcl KIND RUNS DIR
 #   rejection RUNS: rejection against level at each corner
 #   noise RUNS: input noise against frequency at 4 nA
+#   thd RUNS: THD against level at each corner, from the sweep
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl measure]
 package require mendrange::raw
@@ -64,6 +65,28 @@ set xlabel 'frequency (Hz)'
 set ylabel 'input noise (fA/rtHz)'
 set title 'Input-referred noise at 4 nA, tt (noise_spectrum bench, extracted leaves)'
 plot '$data' using 1:2 with lines lw 2 title 'input noise', 150 with lines dt 2 title 'limit at 10 kHz'"
+    }
+    thd {
+        set data [file join $outdir thd.dat]
+        set channel [open $data w]
+        foreach {name level} {4n 4 10n 10 20n 20 40n 40 100n 100 200n 200 400n 400
+                1u 1000 2u 2000 4u 4000 10u 10000 20u 20000} {
+            set row $level
+            foreach corner {tt ss_cold ff_hot} {
+                set values [figures [file join $runs spec sweep $corner run.log]]
+                if {![dict exists $values thd_$name]} {
+                    error "the sweep at $corner has no thd_$name"
+                }
+                lappend row [dict get $values thd_$name]
+            }
+            puts $channel [join $row " "]
+        }
+        close $channel
+        gnuplot thd "set logscale x
+set xlabel 'ambient photocurrent (nA)'
+set ylabel 'THD at out, 20% carrier (%)'
+set title 'THD against level (sweep bench, extracted leaves)'
+plot '$data' using 1:2 with linespoints lw 2 title 'tt', '' using 1:3 with linespoints lw 2 title 'ss_cold', '' using 1:4 with linespoints lw 2 title 'ff_hot', 5 with lines dt 2 title 'limit at 4 nA and 4 uA'"
     }
     default {
         error "unknown kind $kind"
