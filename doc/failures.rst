@@ -320,3 +320,20 @@ filter node is advanced with N1 linearised at the end of the step, and
 each check is written so that NaN fails it. The capacitance at vout is
 read at the lowest level only, because at 20 uA and ff_hot the 10 kHz
 admittance is all conductance and its imaginary part read negative.
+
+CI above 30 minutes
+-------------------
+With the model bench added, ``make check`` in a clean clone took 2594 s on
+8 cores. The start-up bench alone took 22 minutes at tt: its two 22 ms
+transients advanced in steps of 225 ns on average, because the bench
+photodiode's transient shot noise changed value every 1 us and each change
+is a breakpoint after which ngspice restarts with small steps. Running the
+eight configurations side by side made it worse, as the start-up runs then
+shared their cores. Fix: the shot noise is held for 5 us, which keeps its
+density within 0.8% of 2 q I at the 10 kHz carrier, and the long
+transients (start-up, step, function and the model's transistor runs) take
+steps of at most 2 us, 50 a carrier period. The start-up bench then takes
+3.4 minutes at tt and reads 11.2 ms against 11.3 ms before. The carrier
+and sweep benches keep 1 us steps for THD. The servo's block bench, whose
+record began at 6 ms, then had no point on 6 ms itself and its post
+refused the window; its record now opens at 5.9 ms.

@@ -135,20 +135,21 @@ destroy all
 alterparam lbreak = 1n
 alterparam cinject = 1e-18
 
-* carrier at 10%, the last 20 periods, with and without the servo
+* carrier at 10%, the last 20 periods, with and without the servo; the
+* record opens before the 6 ms window, as no step need fall on 6 ms
 alterparam depth = 0.1
 
 alterparam idc = 4e-9
 reset
 op
-tran 1u 8m 6m 1u
+tran 1u 8m 5.9m 1u
 write servo_carrier_4n.raw v(vout_a) v(vout_b) v(vgn_a) v(vgn_b) v(pd_a) v(pd_b)
 destroy all
 
 alterparam idc = 4e-6
 reset
 op
-tran 1u 8m 6m 1u
+tran 1u 8m 5.9m 1u
 write servo_carrier_4u.raw v(vout_a) v(vout_b) v(vgn_a) v(vgn_b) v(pd_a) v(pd_b)
 destroy all
 
