@@ -55,8 +55,8 @@ extracted leaves. The table is the README's.
      - Status
    * - gain_4n
      - at least 20 mV/nA
-     - 63.9
-     - 81.7
+     - 63.7
+     - 81.4
      - 0.62
      - pending (ff_hot)
    * - gain_ratio
@@ -67,14 +67,14 @@ extracted leaves. The table is the README's.
      - pending (ff_hot)
    * - thd_4n
      - at most 5 %
-     - 1.77
-     - 2.18
-     - 1.24
+     - 1.68
+     - 2.09
+     - 1.10
      - met
    * - thd_4u
      - at most 5 %
      - 2.78
-     - 2.88
+     - 2.87
      - 11.5
      - pending (ff_hot)
    * - rejection
@@ -93,7 +93,7 @@ extracted leaves. The table is the README's.
      - at most 150 fA/rtHz
      - 101
      - 100
-     - 1173
+     - 1175
      - pending (ff_hot)
    * - supply (tt only)
      - at most 500 nA
@@ -103,21 +103,21 @@ extracted leaves. The table is the README's.
      - met
    * - function_typical (tt only)
      - at least 4 mV
-     - 25.2
+     - 25.5
      - 
      - 
      - met
    * - function
      - at least 4 mV
-     - 25.2
-     - 32.3
-     - 0.24
+     - 25.5
+     - 32.4
+     - 0.25
      - pending (ff_hot)
    * - function_drawn (extracted top)
      - at least 4 mV
-     - 26.1
-     - 33.7
-     - 0.23
+     - 26.4
+     - 33.9
+     - 0.25
      - pending (ff_hot)
    * - stability_input (4 levels)
      - at least 45 deg
@@ -145,15 +145,15 @@ extracted leaves. The table is the README's.
      - met
    * - startup
      - at most 20 ms
-     - 11.3
-     - 5.9
-     - 14.8
+     - 11.2
+     - 6.0
+     - 14.4
      - met on a nominal die; slow over mismatch (pending)
    * - model_agreement
      - at most 1.5 dB
-     - 0.18
-     - 0.20
-     - 0.65
+     - 0.17
+     - 0.19
+     - 0.66
      - met
    * - model_gain_4n (model)
      - at least 20 mV/nA
@@ -181,9 +181,9 @@ extracted leaves. The table is the README's.
      - reported
    * - step_down (stretch)
      - at most 5 ms
-     - 8.3
-     - 9.0
-     - 3.2
+     - 8.2
+     - 8.9
+     - 3.1
      - missed
    * - rejection_20u (stretch)
      - at least 14 dB
@@ -378,18 +378,18 @@ compares.
      - record's failed checks
    * - tt
      - 63.9 / 5.20 / 0.151
-     - 63.9 / 5.31 / 0.153
-     - 0.18
+     - 63.6 / 5.30 / 0.153
+     - 0.17
      - 1 (100 nA to 4 nA settles in 21.7 ms)
    * - ss_cold
      - 80.8 / 5.88 / 0.170
-     - 81.7 / 6.01 / 0.173
-     - 0.20
+     - 81.2 / 6.00 / 0.172
+     - 0.19
      - 1 (100 nA to 4 nA settles in 32 ms)
    * - ff_hot
      - 0.67 / 1.90 / 0.120
      - 0.62 / 1.88 / 0.117
-     - 0.65
+     - 0.66
      - 5 (the fast-hot corner's lost 4 nA conversion)
 
 .. image:: gain.png

@@ -231,6 +231,11 @@ met the same fallback at ss_cold and 10 nA on the schematic, where it
 ended with vout at 2 mV. Fix: the function and sweep benches run with a
 gmin of 1e-14 instead of the default 1e-12, which converges and puts less
 false leakage on the pA nodes of the servo.
+With the shot noise held 5 us, the sweep's transient operating point at
+tt failed again: at 1 uA with 1e-14, and at 4 uA with 1e-15. The sweep now
+runs with 1e-13, whose operating points converge at all twelve levels of
+the three corners. The function bench keeps 1e-14, which converges at its
+corners.
 
 The fast-hot corner, second attempt
 -----------------------------------

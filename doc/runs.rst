@@ -125,133 +125,28 @@ as the least of 30 samples at ss_cold, where this row is not judged.
 
 Start-up over mismatch
 ----------------------
-``make startup_mc`` runs the startup bench at tt over 30 samples. It ran
-on the schematic with four trim fingers. Two samples settled (6 ms and
-13 ms), and 28 were still outside the band at the end of the 22 ms record.
-The comparators move their outputs on about 1 pA into 8.1 pF, so a die
-that needs a trim far from the balanced start takes tens of milliseconds
-or more. The nominal start-up with three fingers is 13.2 ms at tt, 6.1 ms
-at ss_cold and 14.8 ms at ff_hot. On the present circuit (three fingers, schematic) the first five of the
-same samples were run again: none settled within 20 ms at both levels, and
-four were still outside the band at the end of the record. This stays open
-(see the pending list).
+``make startup_mc`` runs the startup bench at tt over 30 fixed-seed
+mismatch samples, on the present circuit with every leaf extracted (the
+shot noise held 5 us and 2 us steps, as in CI). The nominal die settles in
+11.2 ms. One sample (4) settled at both levels, in 13.1 ms at 4 nA and
+8.8 ms at 4 uA; sample 7 settled at 4 nA in 3.1 ms and sample 8 at 4 uA in
+17.6 ms, but neither at the other level; the other 27 were still outside
+the band at both levels at the end of the 22 ms record. The comparators
+move their outputs on about 1 pA into 8.1 pF, so a die that needs a trim
+far from the balanced start takes tens of milliseconds or more. The
+nominal start-up in CI is 11.2 ms at tt, 6.0 ms at ss_cold and 14.4 ms at
+ff_hot. An earlier run on the schematic with four trim fingers settled 2
+of 30. This stays open (see the pending list).
 
 Operating point against a transient
 -----------------------------------
 ``make offset_check`` takes the offset bench's operating point at 100 nA
-and runs 40 ms of transient from it (schematic, four trim fingers). The
-operating point gives vout - vgn = -0.149 mV and the last millisecond of
-the transient -0.153 mV, a drift of 3.6 uV, so the operating point is a
-settled state of both loops.
-
-Ambient sweep
--------------
-``make sweep`` converts a 20% carrier at twelve levels from 4 nA to 20 uA
-at each corner (schematic, four trim fingers). Gain is in mV/nA of carrier
-at out, THD in %, and the window in mV over the last millisecond.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Level
-     - gain tt
-     - THD tt
-     - gain ss_cold
-     - THD ss_cold
-     - gain ff_hot
-     - THD ff_hot
-   * - 4 nA
-     - 74.0
-     - 1.89
-     - 96.2
-     - 2.47
-     - 0.62
-     - 1.20
-   * - 10 nA
-     - 45.6
-     - 1.74
-     - failed
-     - failed
-     - 0.76
-     - 2.69
-   * - 20 nA
-     - 24.8
-     - 1.52
-     - 28.5
-     - 1.47
-     - 1.08
-     - 5.87
-   * - 40 nA
-     - 12.9
-     - 1.44
-     - 14.7
-     - 1.39
-     - 1.69
-     - 12.1
-   * - 100 nA
-     - 5.29
-     - 1.56
-     - 6.04
-     - 1.50
-     - 1.80
-     - 17.0
-   * - 200 nA
-     - 2.69
-     - 1.70
-     - 3.06
-     - 1.64
-     - 1.25
-     - 16.3
-   * - 400 nA
-     - 1.37
-     - 1.87
-     - 1.55
-     - 1.81
-     - 0.75
-     - 14.8
-   * - 1 uA
-     - 0.561
-     - 2.11
-     - 0.635
-     - 2.09
-     - 0.351
-     - 12.9
-   * - 2 uA
-     - 0.289
-     - 2.35
-     - 0.327
-     - 2.39
-     - 0.193
-     - 11.9
-   * - 4 uA
-     - 0.152
-     - 2.70
-     - 0.172
-     - 2.83
-     - 0.105
-     - 11.4
-   * - 10 uA
-     - 0.0684
-     - 3.61
-     - 0.0773
-     - 3.88
-     - 0.0482
-     - 12.1
-   * - 20 uA
-     - 0.0391
-     - 4.92
-     - 0.0440
-     - 5.31
-     - 0.0272
-     - 14.1
-
-At tt and ss_cold the carrier holds from 4 nA to 20 uA with THD below 5%
-up to 10 uA. At ss_cold and 10 nA the operating point failed and fell
-back to a transient one, which ended with vout at 2 mV. That run is
-listed as failed: the benches now refuse a transient operating point, and
-the sweep now runs with a gmin of 1e-14, which was not rerun. At ff_hot
-the carrier is lost at 4 nA and THD is above 5% from 20 nA up, for the
-reasons in the pending list.
+and runs 40 ms of transient from it, at tt on the present circuit with
+every leaf extracted. The operating point gives vout - vgn = -0.110 mV,
+the first millisecond of the transient -0.121 mV and the last millisecond
+-0.124 mV, a drift of 14 uV, so the operating point is a settled state of
+both loops. (The first run, on the schematic with four trim fingers, gave
+a drift of 3.6 uV.)
 
 Crossings
 ---------

@@ -65,28 +65,28 @@ clean clone, where `make check` took 43 minutes on 8 cores (2594 s), above the 3
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_4n | at least 20 mV/nA | 63.9 | 81.7 | 0.62 | pending (ff_hot) |
+| gain_4n | at least 20 mV/nA | 63.7 | 81.4 | 0.62 | pending (ff_hot) |
 | gain_ratio | at least 40 dB | 52.4 | 53.5 | 14.5 | pending (ff_hot) |
-| thd_4n | at most 5 % | 1.77 | 2.18 | 1.24 | met |
-| thd_4u | at most 5 % | 2.78 | 2.88 | 11.5 | pending (ff_hot) |
+| thd_4n | at most 5 % | 1.68 | 2.09 | 1.10 | met |
+| thd_4u | at most 5 % | 2.78 | 2.87 | 11.5 | pending (ff_hot) |
 | rejection | at least 14 dB | 18.8 | 16.2 | 18.0 | met |
 | offset | within 40 mV | -28.9 to +27.8 | | | met |
-| noise | at most 150 fA/rtHz | 101 | 100 | 1173 | pending (ff_hot) |
+| noise | at most 150 fA/rtHz | 101 | 100 | 1175 | pending (ff_hot) |
 | supply (tt only) | at most 500 nA | 86.3 | | | met |
-| function_typical (tt only) | at least 4 mV | 25.2 | | | met |
-| function | at least 4 mV | 25.2 | 32.3 | 0.24 | pending (ff_hot) |
-| function_drawn (extracted top) | at least 4 mV | 26.1 | 33.7 | 0.23 | pending (ff_hot) |
+| function_typical (tt only) | at least 4 mV | 25.5 |  |  | met |
+| function | at least 4 mV | 25.5 | 32.4 | 0.25 | pending (ff_hot) |
+| function_drawn (extracted top) | at least 4 mV | 26.4 | 33.9 | 0.25 | pending (ff_hot) |
 | stability_input (4 levels) | at least 45 deg | 105 | 105 | 107 | met |
 | stability_servo (4 levels) | at least 45 deg | 71.0 | 79.8 | 95.1 | met |
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 105 | 105 | 107 | met |
-| startup | at most 20 ms | 11.3 | 5.9 | 14.8 | met on a nominal die; slow over mismatch (pending) |
-| model_agreement | at most 1.5 dB | 0.18 | 0.20 | 0.65 | met |
+| startup | at most 20 ms | 11.2 | 6.0 | 14.4 | met on a nominal die; slow over mismatch (pending) |
+| model_agreement | at most 1.5 dB | 0.17 | 0.19 | 0.66 | met |
 | model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
 | model_gain_4n_typical (own row, model) | at least 20 mV/nA | 63.9 | | | met |
 | model_record (stretch) | 0 failed checks | 1 | 1 | 5 | missed |
 | offset_open (stretch) | reported | -530 to +424 | | | reported |
-| step_down (stretch) | at most 5 ms | 8.3 | 9.0 | 3.2 | missed |
+| step_down (stretch) | at most 5 ms | 8.2 | 8.9 | 3.1 | missed |
 | rejection_20u (stretch) | at least 14 dB | 14.0 | 10.5 | 15.0 | missed at ss_cold |
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
