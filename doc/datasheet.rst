@@ -192,10 +192,17 @@ extracted leaves. The table is the README's.
      - 15.0
      - missed at ss_cold
 
+Over the 30 fixed-seed mismatch samples at tt, on the extracted leaves
+(``make servo_mc`` and ``make startup_mc``, outside CI), the servo keeps
+at least 64.7 degrees on 29 samples, rejection at 4 uA reads 15.9 to
+22.0 dB on 28 samples and 12.3 dB on sample 25, sample 23's operating
+point fails, and 1 of 30 samples starts within 20 ms. These stand open.
+
 Operating window
 ----------------
-The ambient sweep (``make sweep``, schematic) gives vgn's mean and the
-extremes of vout at 20% modulation over the last millisecond of each run.
+The ambient sweep (``make sweep``, extracted leaves) gives vgn's mean and
+the extremes of vout at 20% modulation over the last millisecond of each
+run.
 
 .. list-table::
    :header-rows: 1
@@ -208,54 +215,54 @@ extremes of vout at 20% modulation over the last millisecond of each run.
    * - tt
      - 4 nA
      - 180
-     - 117
-     - 241
+     - 126
+     - 232
    * - tt
      - 100 nA
      - 241
-     - 130
+     - 131
      - 349
    * - tt
      - 4 uA
      - 286
      - 159
-     - 410
+     - 411
    * - ss_cold
      - 4 nA
      - 309
-     - 228
-     - 388
+     - 241
+     - 376
    * - ss_cold
      - 100 nA
      - 363
-     - 237
+     - 238
      - 486
    * - ss_cold
      - 4 uA
      - 403
      - 262
-     - 545
+     - 546
    * - ff_hot
      - 4 nA
      - 52
      - 34
-     - 36
+     - 35
    * - ff_hot
      - 100 nA
-     - 100
+     - 99
      - 54
-     - 138
+     - 137
    * - ff_hot
      - 4 uA
-     - 160
+     - 159
      - 72
-     - 249
+     - 250
 
 At ff_hot the window is closed: vgn at 4 nA sits at 52 mV and the carrier
 at vout is lost, and at 4 uA the trough of 72 mV leaves N2 in triode. At
-tt the lowest trough over the whole sweep is 109 mV at 10 nA. At ss_cold
-and 4 uA the peak of 545 mV stays inside the buffer's input range, which
-reaches 0.74 V at 1.08 V and 0 C.
+tt the lowest trough over the whole sweep is 114 mV at 10 nA. At ss_cold
+the peak reaches 546 mV at 4 uA and 611 mV at 20 uA, inside the buffer's
+input range, which reaches 0.74 V at 1.08 V and 0 C.
 
 Curves
 ------
@@ -279,8 +286,12 @@ on the mirror gate, from 4 nA to 20 uA. The row holds it at 14 dB up to
 The input-referred noise at 4 nA and tt from 100 Hz to 1 MHz. The row
 reads it at the 10 kHz carrier, 101 fA/rtHz against 150.
 
-THD against the ambient is in the longer runs (the ambient sweep); its
-plot is not made yet.
+.. image:: thd.png
+
+The sweep bench at every corner: THD at out with a 20% carrier from 4 nA
+to 20 uA. The rows judge it at 4 nA and 4 uA. At tt and ss_cold it stays
+below 5% up to 10 uA; at ff_hot it passes 5% from 20 nA up, where vgn
+leaves N2 too little drain voltage.
 
 Layout
 ------

@@ -175,14 +175,19 @@ covers it. Runs named ``signoff run`` are the CI run of
      - The law takes its current from two 4-finger copies of P0 through
        8-finger series NMOS pairs instead of one N1 unit. At 4 uA the law
        passes a relative error in r into I_N1 at about a third.
-     - ``make servo_mc``: rejection at 4 uA 16.7 to 20.5 dB over 30 samples
+     - ``make servo_mc``: on the schematic with four trim fingers 16.7 to
+       20.5 dB at 4 uA over 30 samples; on the extracted leaves with three
+       fingers 12.3 to 22.0 dB over 29 samples, sample 25 below 14 dB
+       (pending)
    * - C6
      - The input loop's margin dipped to 41 degrees at 100 nA between the
        levels that the bench measured.
      - Blocks stability_input at 100 nA
      - The law's loop no longer passes vgn. The stability bench prints every
        margin at 4 nA, 100 nA, 400 nA and 4 uA under the rows' names:
-       pm_input at least 105 degrees, pm_servo at least 66 degrees.
+       pm_input at least 105 degrees and pm_servo at least 71.0 degrees
+       at the three corners, and pm_servo at least 64.7 degrees over 29
+       mismatch samples on the extracted leaves.
      - stability bench at every corner; ``make servo_mc``
    * - L1
      - The servo's range against the mismatch of the single N1 unit: at
@@ -205,7 +210,8 @@ covers it. Runs named ``signoff run`` are the CI run of
        A start-up boost that engaged only above 47 mV of averaged error
        made the loop ring at 4 nA, and a matched trim stage with twice the
        comparator slew started 3 of 5 samples but cost the margin, so the
-       start-up over mismatch stays open.
+       start-up over mismatch stays open: on the extracted leaves 1 of 30
+       samples settles at both levels within 20 ms.
      - startup bench; ``make startup_mc``
    * - L3
      - The leg stays on at 70 C in every process, not only ff: at tt,

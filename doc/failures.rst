@@ -342,3 +342,13 @@ steps of at most 2 us, 50 a carrier period. The start-up bench then takes
 and sweep benches keep 1 us steps for THD. The servo's block bench, whose
 record began at 6 ms, then had no point on 6 ms itself and its post
 refused the window; its record now opens at 5.9 ms.
+
+Rejection over mismatch on the extracted leaves
+-----------------------------------------------
+The rerun of ``make servo_mc`` with every leaf extracted and three trim
+fingers found one sample of 29 (sample 25) at 12.3 dB of rejection at
+4 uA, against 14; the others read 15.9 dB or more, and the schematic's
+samples 16.7 dB or more. Cause: not isolated yet; the review's finding L5
+names a likely path, the error between PC2 and NT, which enters the
+follower's current and through it I_N1. Fix: not made; a larger follower current or a larger filter
+capacitor would widen the margin, and the miss stands in the pending list.

@@ -93,8 +93,8 @@ currents gave).
 Servo margin and rejection over mismatch
 ----------------------------------------
 ``make servo_mc`` runs the stability and rejection benches at tt over 30
-fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``). It ran on
-the schematic with four trim fingers.
+fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``), on the
+present circuit with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -105,23 +105,30 @@ the schematic with four trim fingers.
      - Limit
      - Samples outside
    * - pm_servo at 4 nA, 100 nA, 400 nA and 4 uA (deg)
-     - 52.8
-     - 94.9
+     - 64.7
+     - 95.6
      - at least 45
-     - 0 of 120
+     - 0 of 116
    * - rejection at 4 uA (dB)
-     - 16.7
-     - 20.5
+     - 12.3
+     - 22.0
      - at least 14
-     - 0 of 30
+     - 1 of 29
 
-The servo margins were run again on the present circuit (three trim
-fingers, schematic, the same 30 seeds): the least of 120 margins is 43.6
-degrees, on sample 17 at 4 nA, and the other 119 are at least 45 degrees.
-That miss stands in the pending list.
+Sample 23 gives no figure: its operating point fails in both benches and
+falls back to a transient one, which the posts refuse. Sample 25 reads
+12.3 dB at 4 uA (6.7 dB at 20 uA); the next least is 15.9 dB. The same
+bench on the schematic (``--schematic``, the first 25 samples) read 16.7
+to 20.1 dB, sample 25 17.8 dB; the extracted netlist orders and numbers
+its devices otherwise, so a sample of the same seed need not be the same
+die. Both stand in the pending list (rejection_mismatch,
+servo_margin_mismatch). The least
+margin, 64.7 degrees, is sample 22 at 4 nA.
 
-Every sample keeps 14 dB at 4 uA. The review of the new law found 13.5 dB
-as the least of 30 samples at ss_cold, where this row is not judged.
+Earlier runs on the schematic: with four trim fingers, pm_servo at least
+52.8 degrees over 120 margins and rejection at 4 uA 16.7 to 20.5 dB on all
+30 samples; with three trim fingers, the least of 120 margins 43.6 degrees
+(sample 17 at 4 nA).
 
 Start-up over mismatch
 ----------------------
@@ -147,6 +154,119 @@ the first millisecond of the transient -0.121 mV and the last millisecond
 -0.124 mV, a drift of 14 uV, so the operating point is a settled state of
 both loops. (The first run, on the schematic with four trim fingers, gave
 a drift of 3.6 uV.)
+
+Ambient sweep
+-------------
+``make sweep`` converts a 20% carrier at twelve levels from 4 nA to 20 uA
+at each corner, on the present circuit with every leaf extracted. Gain is
+in mV/nA of carrier at out and THD in %, both over the last millisecond of
+each 4 ms run; the window at 4 nA, 100 nA and 4 uA is in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - gain tt
+     - THD tt
+     - gain ss_cold
+     - THD ss_cold
+     - gain ff_hot
+     - THD ff_hot
+   * - 4 nA
+     - 63.4
+     - 1.72
+     - 81.1
+     - 2.12
+     - 0.619
+     - 1.14
+   * - 10 nA
+     - 43
+     - 1.64
+     - 49.3
+     - 1.66
+     - 0.752
+     - 2.53
+   * - 20 nA
+     - 24.2
+     - 1.5
+     - 27.6
+     - 1.44
+     - 1.06
+     - 5.65
+   * - 40 nA
+     - 12.7
+     - 1.42
+     - 14.5
+     - 1.37
+     - 1.64
+     - 11.7
+   * - 100 nA
+     - 5.29
+     - 1.58
+     - 6.02
+     - 1.51
+     - 1.79
+     - 16.6
+   * - 200 nA
+     - 2.69
+     - 1.72
+     - 3.06
+     - 1.65
+     - 1.25
+     - 16.2
+   * - 400 nA
+     - 1.37
+     - 1.9
+     - 1.55
+     - 1.85
+     - 0.753
+     - 14.8
+   * - 1 uA
+     - 0.564
+     - 2.16
+     - 0.637
+     - 2.13
+     - 0.353
+     - 13
+   * - 2 uA
+     - 0.291
+     - 2.41
+     - 0.328
+     - 2.44
+     - 0.194
+     - 12
+   * - 4 uA
+     - 0.153
+     - 2.78
+     - 0.173
+     - 2.87
+     - 0.106
+     - 11.5
+   * - 10 uA
+     - 0.0687
+     - 3.7
+     - 0.0776
+     - 3.92
+     - 0.0485
+     - 12.2
+   * - 20 uA
+     - 0.0393
+     - 5.01
+     - 0.0441
+     - 5.34
+     - 0.0273
+     - 14.3
+
+At tt and ss_cold the carrier holds from 4 nA to 20 uA, with THD below 5%
+up to 10 uA and 5.0% and 5.3% at 20 uA. The lowest trough of vout is
+114 mV at tt and 226 mV at ss_cold, both at 10 nA, and the highest peak
+611 mV at ss_cold and 20 uA. At ff_hot the carrier is lost at 4 nA and THD
+is above 5% from 20 nA up, for the reasons in the pending list. The first
+try of this run stopped at tt, where the transient's operating point fell
+back to a transient one at 4 uA (see the design failures); the sweep now
+runs with a gmin of 1e-13. An earlier sweep on the schematic with four
+trim fingers read 74.0 mV/nA at 4 nA and tt, and its run at ss_cold and
+10 nA failed the same way.
 
 Crossings
 ---------
@@ -232,18 +352,52 @@ section): at every 70 C crossing the leg stays on, so the 4 nA gain is lost
 in every process at the hot end, not only at ff_hot (finding L3, listed in
 the pending list with the fast-hot corner).
 
-The offset_servo block bench is the slow one: on the extracted leaves it
-took 28 minutes at ss_cold, where its operating point failed and fell
-back to a transient one, which its post refuses, so that crossing gives
-no servo figure. A rerun with a gmin of 1e-14, the fix of the function
-bench, passed signoff's 30-minute limit without finishing.
-At ff 70 C with 1.08 V and with the wcs passives the servo's loop gain at
-4 nA stays below 1 (printed as 180 degrees) and its margin at 4 uA is 96.7
-and 95.1 degrees, with the averaged output 17 mV below vgn at 4 nA. At the
-other five crossings (ss_cold_bcs, sf and fs at both temperatures) the
-bench passed the 30-minute limit without finishing, so the servo block has
-no figure there. The offset_servo configuration's own run of this bench,
-with only the servo extracted, finishes at the three sign-off corners.
+The offset_servo block bench was run again at the eight crossings on the
+present circuit with every leaf extracted, with the shot noise held 5 us
+(``signoff sim runs/crossings.toml servo_block`` at each crossing). Each
+run now finishes in minutes. At the four 0 C crossings (ss_cold,
+ss_cold_bcs, sf_cold, fs_cold) its first operating point fails and falls
+back to a transient one, which its post refuses, with gmin at 1e-11 to
+1e-15 alike, so those crossings give no servo figure; the front end's own
+benches converge at ss_cold in CI, and the offset_servo configuration's run
+of this bench, with only the servo extracted, finishes at the three
+sign-off corners. At the four 70 C crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm_servo 4 nA (deg)
+     - pm_servo 4 uA (deg)
+     - rejection 4 uA with servo (dB)
+     - start-up at 4 nA (ms)
+   * - ff_hot_low
+     - 180 (loop gain below 1)
+     - 96.7
+     - 17.5
+     - 0.1
+   * - ff_hot_wcs
+     - 180 (loop gain below 1)
+     - 95.1
+     - 19.4
+     - 0.1
+   * - sf_hot
+     - 85.2
+     - 96.6
+     - 21.1
+     - 21.2
+   * - fs_hot
+     - 109
+     - 89.7
+     - 20.4
+     - 8.0
+
+The block bench's start-up is a nominal die from a 100 us supply ramp with
+the carrier on (11.5 ms at tt), so at sf, 70 C and 1.32 V a nominal die
+takes 21.2 ms against the startup row's 20 ms; this is listed with the
+crossings in the pending list. The earlier run (1 us noise hold) took 28 minutes at ss_cold
+with the same operating-point failure, and passed signoff's 30-minute limit
+at five crossings.
 
 Model against the transistors
 -----------------------------
@@ -251,6 +405,10 @@ Model against the transistors
 the transistors (extracted leaves) at every half decade of ambient with a
 10% carrier, and the model's 10 s spectrum at 100 nA with a 2% heartbeat at
 1.2 Hz. Gains are in mV/nA, and the gap is the model's in dB.
+The table ran with the shot noise held 1 us and 1 us steps. ``make plots``
+ran the tt column again with the 5 us hold and 2 us steps of CI: the
+transistors then read 63.6 mV/nA at 4 nA (gap 0.04 dB), and every other
+gap is within 0.02 dB of the table.
 
 .. list-table::
    :header-rows: 1

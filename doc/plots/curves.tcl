@@ -73,7 +73,7 @@ plot '$data' using 1:2 with lines lw 2 title 'input noise', 150 with lines dt 2 
                 1u 1000 2u 2000 4u 4000 10u 10000 20u 20000} {
             set row $level
             foreach corner {tt ss_cold ff_hot} {
-                set values [figures [file join $runs spec sweep $corner run.log]]
+                set values [figures [file join $runs spec sweep $corner post.log]]
                 if {![dict exists $values thd_$name]} {
                     error "the sweep at $corner has no thd_$name"
                 }

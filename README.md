@@ -93,7 +93,11 @@ The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
 the table gives the worst of the four. Every binding row is met at tt and
 ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
 leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C, and THD at 4 uA
-because vgn there leaves N2 too little drain voltage. The design failures record three attempts at the fast-hot
+because vgn there leaves N2 too little drain voltage. Over the 30
+mismatch samples at tt on the extracted leaves (`make servo_mc`, `make
+startup_mc`), one sample reads 12.3 dB of rejection at 4 uA against 14, one
+gives no figure because its operating point fails, and only 1 of 30 starts
+within 20 ms; these stand in signoff/pending too. The design failures record three attempts at the fast-hot
 corner (a PMOS filter pair, an hv leg with a four-diode law, an hv filter
 pair), none of which closed it, and "Longer runs" records the runs outside CI (law, mismatch, start-up over mismatch,
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
