@@ -19,7 +19,9 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
-.options method=gear reltol=1e-4
+* One mismatch sample's operating point fell back to a transient one on
+* the extracted leaves with the default gmin of 1e-12; 1e-13 converges.
+.options method=gear reltol=1e-4 gmin=1e-13
 .control
 set worst = 1000
 

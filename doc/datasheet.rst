@@ -194,9 +194,9 @@ extracted leaves. The table is the README's.
 
 Over the 30 fixed-seed mismatch samples at tt, on the extracted leaves
 (``make servo_mc`` and ``make startup_mc``, outside CI), the servo keeps
-at least 64.7 degrees on 29 samples, rejection at 4 uA reads 15.9 to
-22.0 dB on 28 samples and 12.3 dB on sample 25, sample 23's operating
-point fails, and 1 of 30 samples starts within 20 ms. These stand open.
+at least 64.7 degrees on every sample, rejection at 4 uA reads 15.9 to
+22.0 dB on 29 samples and 12.3 dB on sample 25, and 1 of 30 samples
+starts within 20 ms. The last two stand open.
 
 Operating window
 ----------------

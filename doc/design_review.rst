@@ -177,7 +177,7 @@ covers it. Runs named ``signoff run`` are the CI run of
        passes a relative error in r into I_N1 at about a third.
      - ``make servo_mc``: on the schematic with four trim fingers 16.7 to
        20.5 dB at 4 uA over 30 samples; on the extracted leaves with three
-       fingers 12.3 to 22.0 dB over 29 samples, sample 25 below 14 dB
+       fingers 12.3 to 22.0 dB over 30 samples, sample 25 below 14 dB
        (pending)
    * - C6
      - The input loop's margin dipped to 41 degrees at 100 nA between the
@@ -186,7 +186,7 @@ covers it. Runs named ``signoff run`` are the CI run of
      - The law's loop no longer passes vgn. The stability bench prints every
        margin at 4 nA, 100 nA, 400 nA and 4 uA under the rows' names:
        pm_input at least 105 degrees and pm_servo at least 71.0 degrees
-       at the three corners, and pm_servo at least 64.7 degrees over 29
+       at the three corners, and pm_servo at least 64.7 degrees over 30
        mismatch samples on the extracted leaves.
      - stability bench at every corner; ``make servo_mc``
    * - L1

@@ -236,6 +236,12 @@ tt failed again: at 1 uA with 1e-14, and at 4 uA with 1e-15. The sweep now
 runs with 1e-13, whose operating points converge at all twelve levels of
 the three corners. The function bench keeps 1e-14, which converges at its
 corners.
+Over mismatch on the extracted leaves, sample 23's operating point fell
+back to a transient one in the stability and rejection benches with the
+default gmin; both now run with 1e-13, which converges on that sample and
+at the three corners, where their figures moved by less than 0.01 dB and
+0.01 degrees (0.2 degrees for the buffer at ff_hot and 4 nA, whose margin
+is 114 degrees).
 
 The fast-hot corner, second attempt
 -----------------------------------

@@ -108,22 +108,25 @@ present circuit with every leaf extracted.
      - 64.7
      - 95.6
      - at least 45
-     - 0 of 116
+     - 0 of 120
    * - rejection at 4 uA (dB)
      - 12.3
      - 22.0
      - at least 14
-     - 1 of 29
+     - 1 of 30
 
-Sample 23 gives no figure: its operating point fails in both benches and
-falls back to a transient one, which the posts refuse. Sample 25 reads
+The least margin, 64.7 degrees, is sample 22 at 4 nA. Sample 25 reads
 12.3 dB at 4 uA (6.7 dB at 20 uA); the next least is 15.9 dB. The same
 bench on the schematic (``--schematic``, the first 25 samples) read 16.7
 to 20.1 dB, sample 25 17.8 dB; the extracted netlist orders and numbers
 its devices otherwise, so a sample of the same seed need not be the same
-die. Both stand in the pending list (rejection_mismatch,
-servo_margin_mismatch). The least
-margin, 64.7 degrees, is sample 22 at 4 nA.
+die. The miss stands in the pending list (rejection_mismatch).
+
+The first run of these benches on the extracted leaves, with the default
+gmin, lost sample 23 in both, whose operating point fell back to a
+transient one; with the gmin of 1e-13 that the benches now use, sample 23
+reads at least 82.4 degrees and 19.1 dB, and every other figure is within
+0.01 of that first run.
 
 Earlier runs on the schematic: with four trim fingers, pm_servo at least
 52.8 degrees over 120 margins and rejection at 4 uA 16.7 to 20.5 dB on all

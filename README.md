@@ -61,7 +61,8 @@ function row runs on the extracted top. The model rows come from the
 real-number model in model/, whose tables the model bench takes from block
 runs of the same extracted leaves. The offset rows are 3 sigma about the mean over 30
 fixed-seed mismatch samples at tt. The figures are those of the CI run in a
-clean clone, where `make check` took 43 minutes on 8 cores (2594 s), above the 30-minute aim.
+clean clone with an empty HOME, where `.ci/run` took 11 min 47 s on 8
+cores, nearly all of it in `make check`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -95,9 +96,9 @@ ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
 leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C, and THD at 4 uA
 because vgn there leaves N2 too little drain voltage. Over the 30
 mismatch samples at tt on the extracted leaves (`make servo_mc`, `make
-startup_mc`), one sample reads 12.3 dB of rejection at 4 uA against 14, one
-gives no figure because its operating point fails, and only 1 of 30 starts
-within 20 ms; these stand in signoff/pending too. The design failures record three attempts at the fast-hot
+startup_mc`), the servo keeps at least 64.7 degrees, but one sample reads
+12.3 dB of rejection at 4 uA against 14, and only 1 of 30 starts within
+20 ms; these two stand in signoff/pending too. The design failures record three attempts at the fast-hot
 corner (a PMOS filter pair, an hv leg with a four-diode law, an hv filter
 pair), none of which closed it, and "Longer runs" records the runs outside CI (law, mismatch, start-up over mismatch,
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
