@@ -123,7 +123,7 @@ extracted leaves. The table is the README's.
      - at least 45 deg
      - 105
      - 105
-     - 107
+     - 106
      - met
    * - stability_servo (4 levels)
      - at least 45 deg
@@ -141,7 +141,7 @@ extracted leaves. The table is the README's.
      - at least 45 deg
      - 105
      - 105
-     - 107
+     - 106
      - met
    * - startup
      - at most 20 ms

@@ -77,10 +77,10 @@ cores, nearly all of it in `make check`.
 | function_typical (tt only) | at least 4 mV | 25.5 |  |  | met |
 | function | at least 4 mV | 25.5 | 32.4 | 0.25 | pending (ff_hot) |
 | function_drawn (extracted top) | at least 4 mV | 26.4 | 33.9 | 0.25 | pending (ff_hot) |
-| stability_input (4 levels) | at least 45 deg | 105 | 105 | 107 | met |
+| stability_input (4 levels) | at least 45 deg | 105 | 105 | 106 | met |
 | stability_servo (4 levels) | at least 45 deg | 71.0 | 79.8 | 95.1 | met |
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
-| stability_leg (own row) | at least 45 deg | 105 | 105 | 107 | met |
+| stability_leg (own row) | at least 45 deg | 105 | 105 | 106 | met |
 | startup | at most 20 ms | 11.2 | 6.0 | 14.4 | met on a nominal die; slow over mismatch (pending) |
 | model_agreement | at most 1.5 dB | 0.17 | 0.19 | 0.66 | met |
 | model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
