@@ -125,8 +125,8 @@ plots: netlists layout
 	tclsh doc/plots/curves.tcl rejection build/plots/rejection build/plots
 	signoff sim signoff/mendrange.toml noise_spectrum --corner tt --out build/plots/noise
 	tclsh doc/plots/curves.tcl noise build/plots/noise build/plots
-	signoff sim signoff/mendrange.toml sweep --corner tt,ss_cold,ff_hot -j 3 --out build/plots/sweep
-	tclsh doc/plots/curves.tcl thd build/plots/sweep build/plots
+	$(MAKE) sweep
+	tclsh doc/plots/curves.tcl thd build/sweep build/plots
 	cp build/plots/gain.png build/plots/rejection.png build/plots/noise.png build/plots/thd.png doc/
 	$(MAKE) build/layout/front_end.gds
 	klayout -zz -r doc/plots/layout.py -rd gds=build/layout/front_end.gds -rd png=doc/layout.png

@@ -67,17 +67,19 @@ set title 'Input-referred noise at 4 nA, tt (noise_spectrum bench, extracted lea
 plot '$data' using 1:2 with lines lw 2 title 'input noise', 150 with lines dt 2 title 'limit at 10 kHz'"
     }
     thd {
+        foreach corner {tt ss_cold ff_hot} {
+            set values($corner) [figures [file join $runs spec sweep $corner post.log]]
+        }
         set data [file join $outdir thd.dat]
         set channel [open $data w]
         foreach {name level} {4n 4 10n 10 20n 20 40n 40 100n 100 200n 200 400n 400
                 1u 1000 2u 2000 4u 4000 10u 10000 20u 20000} {
             set row $level
             foreach corner {tt ss_cold ff_hot} {
-                set values [figures [file join $runs spec sweep $corner post.log]]
-                if {![dict exists $values thd_$name]} {
+                if {![dict exists $values($corner) thd_$name]} {
                     error "the sweep at $corner has no thd_$name"
                 }
-                lappend row [dict get $values thd_$name]
+                lappend row [dict get $values($corner) thd_$name]
             }
             puts $channel [join $row " "]
         }
