@@ -34,7 +34,8 @@ Ports and operating conditions
 
 The front end is specified from 0 to 70 C, for 4 nA to 4 uA of ambient
 photocurrent with a 10 kHz carrier of up to 20% modulation, and it draws
-86 nA at 4 nA and tt besides the photocurrent.
+86 nA at 4 nA and tt besides the photocurrent (the supply row in CI's
+``signoff run``, extracted leaves).
 
 Results
 -------
@@ -283,8 +284,9 @@ on the mirror gate, from 4 nA to 20 uA. The row holds it at 14 dB up to
 
 .. image:: noise.png
 
-The input-referred noise at 4 nA and tt from 100 Hz to 1 MHz. The row
-reads it at the 10 kHz carrier, 101 fA/rtHz against 150.
+The input-referred noise at 4 nA and tt from 100 Hz to 1 MHz. The noise
+row reads it at the 10 kHz carrier, 101 fA/rtHz against 150 (CI's
+``signoff run``, extracted leaves).
 
 .. image:: thd.png
 
@@ -302,7 +304,8 @@ The drawn top (``make plots``, from the Magic scripts), 63,800 um2. The
 the averager's unit along the bottom, and the input_mirror with its four
 coupling units in the middle, with the buffer, the follower and the bias
 reference on its right. DRC is clean in the kit's KLayout deck and netgen
-matches the top with 114 devices. The extraction puts 107 fF on vgn,
+matches the top with 114 devices. The extraction of the top (``signoff run
+signoff/front_end.toml``) puts 107 fF on vgn,
 38 fF on vout and 80 fF on pd, against the 40, 15 and 30 fF of wire load
 estimated between the cells.
 
@@ -332,6 +335,9 @@ Blocks
    * - output_buffer
      - 5T OTA, PMOS pair in its own well, 50 nA tail
      - 54 nA
+
+The currents are the design's sizing targets for the schematic, not a
+run's figures; the supply row measures their sum with the mirrors.
 
 Cell ports
 ----------
@@ -422,7 +428,8 @@ driven from vgn through a voltage shifter, uses a large grounded NMOS as
 the filter capacitor, and settles its DC mismatch compensation with
 comparators on the raw output. Here the leg follows a law of slope 2 taken
 from copies of P0 at the photodiode node, so the N1 current grows 22 times
-over three decades at tt instead of tracking the input, which lets one
+over three decades at tt (``make mirror_law``, extracted leaves) instead
+of tracking the input, which lets one
 22.9 pF MIM array keep the filter corner below the carrier at 4 uA. The
 law's loop stays local to pd, so the carrier at vout sees the filter corner
 alone. The leg gate takes its AC from pd through a MIM capacitor, so the

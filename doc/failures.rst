@@ -358,3 +358,20 @@ samples 16.7 dB or more. Cause: not isolated yet; the review's finding L5
 names a likely path, the error between PC2 and NT, which enters the
 follower's current and through it I_N1. Fix: not made; a larger follower current or a larger filter
 capacitor would widen the margin, and the miss stands in the pending list.
+
+Servo block bench at the 0 C crossings
+--------------------------------------
+With every leaf extracted, the offset_servo block bench's first operating
+point fails at ss_cold, ss_cold_bcs, sf_cold and fs_cold and falls back to
+a transient one, which its post refuses. Cause: not found; a gmin from
+1e-11 to 1e-15 gives the same failure, while the front end's own benches
+converge at ss_cold. Fix: not made; the crossings stand in the pending
+list.
+
+Start-up at sf, 70 C and 1.32 V
+-------------------------------
+The same block bench's nominal start-up from a 100 us supply ramp took
+21.2 ms at that crossing, against the startup row's 20 ms (11.5 ms at tt).
+Cause: the servo's comparators slew on about 1 pA into 8.1 pF, as in the
+start-up over mismatch. Fix: not made; it stands with the crossings in the
+pending list.

@@ -27,16 +27,16 @@ P0 carries the photocurrent, P1 copies 1/13 of it into the filter diode N1,
 and P2 copies it into the output node. The filter capacitor holds vgn at the
 logarithm of the DC current, so N2 sinks the DC part of P2's current and only
 the carrier is left at vout, where it meets N2's drain resistance and about
-130 fF. The bypass leg beside P0 takes a share r of the input that grows as
+160 fF (157 fF at tt in the model bench's block run, extracted leaves). The bypass leg beside P0 takes a share r of the input that grows as
 the square of the P0 current, set by a chain of diodes at P0's current
 density and two followers, fed by copies of P0. The carrier is shared in the
 same ratio, and at tt the N1 current stays between 0.25 nA and 5.5 nA from
-4 nA to 4 uA. The servo holds the averaged vout at vgn against the mirrors'
+4 nA to 4 uA (`make mirror_law`, extracted leaves). The servo holds the averaged vout at vgn against the mirrors'
 mismatch, and the buffer drives the sampling capacitor.
 
 ![function run](doc/function.png)
 
-The plot is the function bench at tt (`make plots`): the output carrier
+The plot is the function bench at tt on the extracted leaves (`make plots`): the output carrier
 through 4 nA, 100 nA and 4 uA. After each step up, the fast-charge device N4
 overshoots vgn and the output sits low for a while, until N6 and N1 have
 pulled vgn back.
@@ -93,7 +93,8 @@ cores, nearly all of it in `make check`.
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
 the table gives the worst of the four. Every binding row is met at tt and
 ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
-leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C, and THD at 4 uA
+leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C (the design
+failures, the fast-hot corner), and THD at 4 uA
 because vgn there leaves N2 too little drain voltage. Over the 30
 mismatch samples at tt on the extracted leaves (`make servo_mc`, `make
 startup_mc`), the servo keeps at least 64.7 degrees, but one sample reads
