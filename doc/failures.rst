@@ -372,6 +372,6 @@ Start-up at sf, 70 C and 1.32 V
 -------------------------------
 The same block bench's nominal start-up from a 100 us supply ramp took
 21.2 ms at that crossing, against the startup row's 20 ms (11.5 ms at tt).
-Cause: the servo's comparators slew on about 1 pA into 8.1 pF, as in the
-start-up over mismatch. Fix: not made; it stands with the crossings in the
+Cause: not isolated; in every start-up measured here the slow part is the
+servo's comparators, which slew on about 1 pA into 8.1 pF. Fix: not made; it stands with the crossings in the
 pending list.
