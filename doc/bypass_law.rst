@@ -80,8 +80,9 @@ The conflicts at their worst corners
        gate above the leg's source turns it off.
    * - 2, filter-pair headroom against rejection
      - ss_cold, 4 uA: I_N1 7.4 nA, rejection 16.1 dB with 17 units (tt
-       18.8 dB, ff_hot 17.7 dB); ff_hot 4 uA: THD 11.0% with the trough in
-       N2's triode
+       18.8 dB, ff_hot 17.7 dB), and 18.7 dB with the 23 units of the
+       mismatch fix (extracted leaves); ff_hot 4 uA: THD 11.0% with the
+       trough in N2's triode
      - rejection closed, the ff_hot trough open
    * - 3, the vout window
      - ff_hot, 4 nA: vgn near 55 mV, so a 20% carrier at the 4 nA gain
@@ -98,8 +99,11 @@ The conflicts at their worst corners
        place of three
      - closed
    * - 6, the law's mismatch
-     - 30 samples at tt: rejection at 4 uA 16.7 to 20.5 dB
-     - closed
+     - 30 samples at tt: rejection at 4 uA 16.7 to 20.5 dB on the
+       schematic; on the extracted leaves one sample read 12.3 dB with
+       17 units and the least reads 14.8 dB with 23
+     - closed with the larger C; the NMOS turnaround's minimum-length
+       units set most of the spread
 
 What stays open
 ---------------

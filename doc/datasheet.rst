@@ -63,50 +63,50 @@ extracted leaves. The table is the README's.
    * - gain_ratio
      - at least 40 dB
      - 52.4
-     - 53.5
-     - 14.5
+     - 53.4
+     - 14.4
      - pending (ff_hot)
    * - thd_4n
      - at most 5 %
-     - 1.68
-     - 2.09
+     - 1.67
+     - 2.08
      - 1.10
      - met
    * - thd_4u
      - at most 5 %
-     - 2.78
-     - 2.87
-     - 11.5
+     - 2.51
+     - 2.49
+     - 11.4
      - pending (ff_hot)
    * - rejection
      - at least 14 dB
-     - 18.8
-     - 16.2
-     - 18.0
+     - 21.4
+     - 18.7
+     - 20.6
      - met
    * - offset
      - within 40 mV
-     - -28.9 to +27.8
-     - 
-     - 
+     - -21.7 to +21.5
+     -
+     -
      - met
    * - noise
      - at most 150 fA/rtHz
      - 101
      - 100
-     - 1175
+     - 1174
      - pending (ff_hot)
    * - supply (tt only)
      - at most 500 nA
      - 86.3
-     - 
-     - 
+     -
+     -
      - met
    * - function_typical (tt only)
      - at least 4 mV
      - 25.5
-     - 
-     - 
+     -
+     -
      - met
    * - function
      - at least 4 mV
@@ -128,9 +128,9 @@ extracted leaves. The table is the README's.
      - met
    * - stability_servo (4 levels)
      - at least 45 deg
-     - 71.0
-     - 79.8
-     - 95.1
+     - 65.5
+     - 76.2
+     - 94.0
      - met
    * - stability_buffer (4 levels)
      - at least 45 deg
@@ -146,9 +146,9 @@ extracted leaves. The table is the README's.
      - met
    * - startup
      - at most 20 ms
-     - 11.2
-     - 6.0
-     - 14.4
+     - 12.4
+     - 7.7
+     - 14.6
      - met on a nominal die; slow over mismatch (pending)
    * - model_agreement
      - at most 1.5 dB
@@ -165,8 +165,8 @@ extracted leaves. The table is the README's.
    * - model_gain_4n_typical (own row, model)
      - at least 20 mV/nA
      - 63.9
-     - 
-     - 
+     -
+     -
      - met
    * - model_record (stretch)
      - 0 failed checks
@@ -176,28 +176,28 @@ extracted leaves. The table is the README's.
      - missed
    * - offset_open (stretch)
      - reported
-     - -530 to +424
-     - 
-     - 
+     - -450 to +316
+     -
+     -
      - reported
    * - step_down (stretch)
      - at most 5 ms
-     - 8.2
-     - 8.9
-     - 3.1
+     - 10.9
+     - 11.5
+     - 3.8
      - missed
    * - rejection_20u (stretch)
      - at least 14 dB
-     - 14.0
-     - 10.5
-     - 15.0
+     - 16.5
+     - 12.9
+     - 17.6
      - missed at ss_cold
 
 Over the 30 fixed-seed mismatch samples at tt, on the extracted leaves
 (``make servo_mc`` and ``make startup_mc``, outside CI), the servo keeps
-at least 64.7 degrees on every sample, rejection at 4 uA reads 15.9 to
-22.0 dB on 29 samples and 12.3 dB on sample 25, and 1 of 30 samples
-starts within 20 ms. The last two stand open.
+at least 57.4 degrees on every sample, rejection at 4 uA reads 14.8 to
+24.8 dB, and 2 of 30 samples start within 20 ms. The start-up stands
+open.
 
 Operating window
 ----------------
@@ -216,8 +216,8 @@ run.
    * - tt
      - 4 nA
      - 180
-     - 126
-     - 232
+     - 127
+     - 233
    * - tt
      - 100 nA
      - 241
@@ -226,8 +226,8 @@ run.
    * - tt
      - 4 uA
      - 286
-     - 159
-     - 411
+     - 158
+     - 412
    * - ss_cold
      - 4 nA
      - 309
@@ -241,7 +241,7 @@ run.
    * - ss_cold
      - 4 uA
      - 403
-     - 262
+     - 261
      - 546
    * - ff_hot
      - 4 nA
@@ -262,7 +262,7 @@ run.
 At ff_hot the window is closed: vgn at 4 nA sits at 52 mV and the carrier
 at vout is lost, and at 4 uA the trough of 72 mV leaves N2 in triode. At
 tt the lowest trough over the whole sweep is 114 mV at 10 nA. At ss_cold
-the peak reaches 546 mV at 4 uA and 611 mV at 20 uA, inside the buffer's
+the peak reaches 546 mV at 4 uA and 614 mV at 20 uA, inside the buffer's
 input range, which reaches 0.74 V at 1.08 V and 0 C.
 
 Curves
@@ -292,20 +292,20 @@ row reads it at the 10 kHz carrier, 101 fA/rtHz against 150 (CI's
 
 The sweep bench at every corner: THD at out with a 20% carrier from 4 nA
 to 20 uA. The rows judge it at 4 nA and 4 uA. At tt and ss_cold it stays
-below 5% up to 10 uA; at ff_hot it passes 5% from 20 nA up, where vgn
+below 5% up to 20 uA; at ff_hot it passes 5% from 20 nA up, where vgn
 leaves N2 too little drain voltage.
 
 Layout
 ------
 .. image:: layout.png
 
-The drawn top (``make plots``, from the Magic scripts), 63,800 um2. The
-17-unit filter capacitor is on the left, the servo's two C_s arrays and
+The drawn top (``make plots``, from the Magic scripts), 72,100 um2. The
+23-unit filter capacitor is on the left, the servo's two C_s arrays and
 the averager's unit along the bottom, and the input_mirror with its four
 coupling units in the middle, with the buffer, the follower and the bias
 reference on its right. DRC is clean in the kit's KLayout deck and netgen
-matches the top with 114 devices. The extraction of the top (``signoff run
-signoff/front_end.toml``) puts 107 fF on vgn,
+matches the top with 120 devices. The extraction of the top (``signoff run
+signoff/front_end.toml``) puts 135 fF on vgn,
 38 fF on vout and 80 fF on pd, against the 40, 15 and 30 fF of wire load
 estimated between the cells.
 
@@ -327,7 +327,7 @@ Blocks
      - source follower with its 20 nA current-source load, the up step of the law chain from vsh to mid
      - 20 nA
    * - current_filter
-     - N1, N2 (13 units), N4 fast charge, N6 fast pull-down, 17 cap_cmim units (22.9 pF), 96 fF at vout
+     - N1, N2 (13 units), N4 fast charge, N6 fast pull-down, 23 cap_cmim units (31.0 pF), 96 fF at vout
      - signal path
    * - offset_servo
      - 0.5 nA averager, two 5T comparators on 2.5 pA tails with 8.1 pF each, a trim pair on a tail of three N1 fingers, trim output apart from the sense input
@@ -430,7 +430,8 @@ comparators on the raw output. Here the leg follows a law of slope 2 taken
 from copies of P0 at the photodiode node, so the N1 current grows 22 times
 over three decades at tt (``make mirror_law``, extracted leaves) instead
 of tracking the input, which lets one
-22.9 pF MIM array keep the filter corner below the carrier at 4 uA. The
+31.0 pF MIM array keep the filter corner below the carrier at 4 uA on a
+3-sigma die. The
 law's loop stays local to pd, so the carrier at vout sees the filter corner
 alone. The leg gate takes its AC from pd through a MIM capacitor, so the
 leg shares the carrier in the ratio of the DC. The servo averages vout

@@ -58,7 +58,8 @@ covers it. Runs named ``signoff run`` are the CI run of
    * - R6
      - One cap_cmim of 15,000 um2 breaks MIM.g.
      - Blocks DRC
-     - C is 17 units of 30 x 30 um, repeated as instances.
+     - C is 23 units of 30 x 30 um, repeated as instances (17 until the
+       mismatch fix of L5).
      - DRC of the drawn front end (layout not drawn yet, pending)
    * - R7
      - Four rows could not be measured as first defined.
@@ -158,7 +159,8 @@ covers it. Runs named ``signoff run`` are the CI run of
        with the bcs capacitor.
      - Blocks rejection at ss_cold
      - The alternating law holds I_N1 at 4 uA to 5.5 nA at tt, 7.4 nA at
-       ss_cold and 4.2 nA at ff_hot with 17 units, 16.1 dB at ss_cold.
+       ss_cold and 4.2 nA at ff_hot; 16.1 dB at ss_cold with 17 units,
+       18.7 dB with the 23 of L5.
      - rejection bench at every corner; ss_cold_bcs in ``make crossings``
    * - C4
      - The vout window across corners was missing.
@@ -177,17 +179,18 @@ covers it. Runs named ``signoff run`` are the CI run of
        passes a relative error in r into I_N1 at about a third.
      - ``make servo_mc``: on the schematic with four trim fingers 16.7 to
        20.5 dB at 4 uA over 30 samples; on the extracted leaves with three
-       fingers 12.3 to 22.0 dB over 30 samples, sample 25 below 14 dB
-       (pending)
+       fingers 12.3 to 22.0 dB over 30 samples with 17 filter units,
+       and 14.8 to 24.8 dB with 23 (L5)
    * - C6
      - The input loop's margin dipped to 41 degrees at 100 nA between the
        levels that the bench measured.
      - Blocks stability_input at 100 nA
      - The law's loop no longer passes vgn. The stability bench prints every
        margin at 4 nA, 100 nA, 400 nA and 4 uA under the rows' names:
-       pm_input at least 105 degrees and pm_servo at least 71.0 degrees
-       at the three corners, and pm_servo at least 64.7 degrees over 30
-       mismatch samples on the extracted leaves.
+       pm_input at least 105 degrees and pm_servo at least 65.5 degrees
+       at the three corners, and pm_servo at least 57.4 degrees over 30
+       mismatch samples on the extracted leaves (71.0 and 64.7 with the
+       17 filter units).
      - stability bench at every corner; ``make servo_mc``
    * - L1
      - The servo's range against the mismatch of the single N1 unit: at
@@ -235,9 +238,13 @@ covers it. Runs named ``signoff run`` are the CI run of
        30 samples at ss_cold the least is 13.5 dB: the error between PC2
        and NT enters the follower's current.
      - Costs margin (the rows hold at their corners)
-     - Open. A larger follower current against the PC2 and NT difference,
-       or a larger C. On the extracted leaves the crossing reads 14.5 dB.
-     - ``make crossings`` (ss_cold_bcs)
+     - Fixed with a larger C. On the extracted leaves, sample 25 of the
+       30 at tt read 12.3 dB; the error was the law's (the NMOS turnaround
+       first, then PC1 and PC2), which moves P1's current. Longer
+       turnaround units leak, so C went from 17 to 23 units: the least of
+       the 30 samples reads 14.8 dB, ss_cold 18.7 dB and the ss crossing
+       with the bcs capacitor 17.0 dB.
+     - ``make crossings`` (ss_cold_bcs); ``make servo_mc``
    * - L6
      - Rejection at 20 uA is 13.9 dB at tt and 10.4 dB at ss_cold; the law
        raises I_N1 by the cube root of 5 from 4 to 20 uA.

@@ -352,26 +352,73 @@ refused the window; its record now opens at 5.9 ms.
 Rejection over mismatch on the extracted leaves
 -----------------------------------------------
 The rerun of ``make servo_mc`` with every leaf extracted and three trim
-fingers found one sample of 29 (sample 25) at 12.3 dB of rejection at
-4 uA, against 14; the others read 15.9 dB or more, and the schematic's
-samples 16.7 dB or more. Cause: not isolated yet; the review's finding L5
-names a likely path, the error between PC2 and NT, which enters the
-follower's current and through it I_N1. Fix: not made; a larger follower current or a larger filter
-capacitor would widen the margin, and the miss stands in the pending list.
+fingers found one sample of 30 (sample 25) at 12.3 dB of rejection at
+4 uA, against 14; the others read 15.9 dB or more. Cause: at 4 uA the
+filter's admittance is mostly its capacitor, so the carrier on vgn is P1's
+share of the carrier over 2 pi f C, and P1's current follows P0's, which
+the law sets. Sample 25 ran 121 nA in P0 against 69 nA on the nominal die,
+and 11.9 nA in P1, twice the nominal. Over the 30 samples the standard
+deviation of ln I(P0) at 4 uA was 0.19. Copies of the rejection deck with
+the mismatch of chosen devices switched off (mm_ok = 0, one-off runs not
+kept in the project) split it: the NMOS turnaround alone gives 0.16, all
+else 0.11, of which PC1 and PC2 give 0.075. The turnaround's error enters
+three times, twice through D1 and D2 and once through D3.
+
+First attempt: the turnaround units at 0.5 um length with the same width.
+At tt the 4 nA gain fell from 74 to 46 mV/nA on the schematic, and at
+ff_hot to nothing, because long units lose the halo and leak, as in the
+note on the law copy that latched the leg. Minimum-length fingers of 2 um
+and 4 um width, twice and four times the area, raised sample 25 to 14.0 and
+15.2 dB, but the 4 um fingers cost 8% of the 4 nA gain at tt and 10% at
+ss_cold, and their leakage took the 4 nA gain at ff_hot from 0.63 to
+0.06 mV/nA.
+
+Second attempt, the fix: the filter capacitor grows from 17 to 23 units
+(22.9 to 31.0 pF), drawn as a fourth column beside the pair. In the rerun
+sample 25 reads 14.8 dB, the least of the 30 (14.8 to 24.8 dB), and the
+rows read 21.4, 18.7 and 20.6 dB at tt, ss_cold and ff_hot. It costs servo
+margin (pm_servo 65.5 degrees at tt against 71.0, at least 57.4 over the
+samples) and start-up time (12.4 ms at tt and 14.6 ms at ff_hot, against
+11.2 and 14.4).
+
+In the same rerun sample 28's operating point at 4 nA fell back to a
+transient one that held vout near ground, while gmin of 1e-12, 1e-14 or
+1e-15 reached the working point (vout 6.5 mV from vgn). Fix: the rejection
+bench seeds vout and vgn at 0.2 V with a nodeset, which changes no figure
+at the three corners by more than 0.001 dB. At every corner the startup
+bench powers the nominal die up into that point.
+
+Operating points after the filter grew
+--------------------------------------
+The 23-unit filter adds six units, each with its own inner node, and the
+solver then pivots otherwise. Two operating points that had converged fell
+back to transient ones: the model bench's block run at ss_cold and 4 nA
+(gmin 1e-14), and the servo block bench's start-up run at ss_cold, whose
+own operating point starts from a supply at 0 V (default gmin). In the
+start-up run's transient the servo slews its C_s on about 1 pA, so a
+transient operating point is not a settled one. Fix: the block run takes a
+gmin of 1e-13 and the servo block bench 1e-14, each checked at the three
+corners; with 1e-13 the servo block bench lost its 4 nA operating point at
+tt instead. A pivot tolerance of 1e-20 and the KLU solver both converged in
+the block run but not in the start-up run.
 
 Servo block bench at the 0 C crossings
 --------------------------------------
 With every leaf extracted, the offset_servo block bench's first operating
 point fails at ss_cold, ss_cold_bcs, sf_cold and fs_cold and falls back to
 a transient one, which its post refuses. Cause: not found; a gmin from
-1e-11 to 1e-15 gives the same failure, while the front end's own benches
-converge at ss_cold. Fix: not made; the crossings stand in the pending
+1e-11 to 1e-15 gives the same failure, and so do nodesets on vout and vgn
+(0.2 or 0.3 V) and pd (0.75 V) and a bench without the servo-less copy.
+A shunt of 1e14 ohm on every node (rshunt) lets the first operating point
+converge, but not those with the deliberate mismatch current. The front
+end's own benches converge at ss_cold. Fix: not made; the crossings stand in the pending
 list.
 
 Start-up at sf, 70 C and 1.32 V
 -------------------------------
 The same block bench's nominal start-up from a 100 us supply ramp took
-21.2 ms at that crossing, against the startup row's 20 ms (11.5 ms at tt).
+21.2 ms at that crossing, against the startup row's 20 ms (11.5 ms at tt),
+and 22.6 ms with the filter capacitor of 23 units.
 Cause: not isolated; in every start-up measured here the slow part is the
 servo's comparators, which slew on about 1 pA into 8.1 pF. Fix: not made; it stands with the crossings in the
 pending list.

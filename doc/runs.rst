@@ -2,13 +2,15 @@ Longer runs
 ===========
 
 These runs are outside CI, simulated by ``signoff sim`` on the kit's
-corner models. Each section says which circuit it ran on. Two circuit
+corner models. Each section says which circuit it ran on. Three circuit
 versions appear: the trim tail of offset_servo with four N1 fingers and
-all leaves as schematics (the first runs after the law moved to pd), and
-the present circuit, with three fingers, run either on the schematics or
-with the drawn leaves extracted.
+all leaves as schematics (the first runs after the law moved to pd); three
+fingers with the filter capacitor of 17 units; and the present circuit,
+three fingers with 23 units, run either on the schematics or with the
+drawn leaves extracted.
 The servo's finger count does not enter the bypass law, the sweep's
-window or the operating-point check beyond a few mV of offset.
+window or the operating-point check beyond a few mV of offset, and the
+filter capacitor does not enter the operating point at all.
 
 Bypass law at every corner
 --------------------------
@@ -94,7 +96,8 @@ Servo margin and rejection over mismatch
 ----------------------------------------
 ``make servo_mc`` runs the stability and rejection benches at tt over 30
 fixed-seed mismatch samples (rows of ``runs/montecarlo.toml``), on the
-present circuit with every leaf extracted.
+present circuit, with the filter capacitor of 23 units, and every leaf
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -105,28 +108,37 @@ present circuit with every leaf extracted.
      - Limit
      - Samples outside
    * - pm_servo at 4 nA, 100 nA, 400 nA and 4 uA (deg)
-     - 64.7
-     - 95.6
+     - 57.4
+     - 95.9
      - at least 45
      - 0 of 120
    * - rejection at 4 uA (dB)
-     - 12.3
-     - 22.0
+     - 14.8
+     - 24.8
      - at least 14
-     - 1 of 30
+     - 0 of 30
 
-The least margin, 64.7 degrees, is sample 22 at 4 nA. Sample 25 reads
-12.3 dB at 4 uA (6.7 dB at 20 uA); the next least is 15.9 dB. The same
-bench on the schematic (``--schematic``, the first 25 samples) read 16.7
-to 20.1 dB, sample 25 17.8 dB; the extracted netlist orders and numbers
-its devices otherwise, so a sample of the same seed need not be the same
-die. The miss stands in the pending list (rejection_mismatch).
+The least margin, 57.4 degrees, is sample 6 at 4 nA. The least rejection
+is sample 25 at 14.8 dB (8.8 dB at 20 uA); the next least is 18.5 dB. In
+the first run of this circuit, sample 28's operating point fell back to a
+transient one that held vout near ground; the rejection bench now seeds
+vout and vgn at 0.2 V, and the table is from the run after that.
+
+With the filter capacitor of 17 units the same run read pm_servo at least
+64.7 degrees, and rejection at 4 uA 12.3 dB on sample 25 (6.7 dB at
+20 uA) and 15.9 to 22.0 dB on the other 29. Sample 25 ran 121 nA in P0 and
+11.9 nA in P1 at 4 uA, against 69 nA and 5.3 nA on the nominal die: the
+law's mismatch, mostly that of the minimum-length NMOS turnaround, moves
+P1's current, and the carrier on vgn with it (the design failures,
+rejection over mismatch). The bench on the schematic (``--schematic``, the
+first 25 samples) had read 16.7 to 20.1 dB; the extracted netlist orders
+and numbers its devices otherwise, so a sample of the same seed need not
+be the same die.
 
 The first run of these benches on the extracted leaves, with the default
 gmin, lost sample 23 in both, whose operating point fell back to a
 transient one; with the gmin of 1e-13 that the benches now use, sample 23
-reads at least 82.4 degrees and 19.1 dB, and every other figure is within
-0.01 of that first run.
+read at least 82.4 degrees and 19.1 dB.
 
 Earlier runs on the schematic: with four trim fingers, pm_servo at least
 52.8 degrees over 120 margins and rejection at 4 uA 16.7 to 20.5 dB on all
@@ -138,15 +150,17 @@ Start-up over mismatch
 ``make startup_mc`` runs the startup bench at tt over 30 fixed-seed
 mismatch samples, on the present circuit with every leaf extracted (the
 shot noise held 5 us and 2 us steps, as in CI). The nominal die settles in
-11.2 ms. One sample (4) settled at both levels, in 13.1 ms at 4 nA and
-8.8 ms at 4 uA; sample 7 settled at 4 nA in 3.1 ms and sample 8 at 4 uA in
-17.6 ms, but neither at the other level; the other 27 were still outside
-the band at both levels at the end of the 22 ms record. The comparators
-move their outputs on about 1 pA into 8.1 pF, so a die that needs a trim
-far from the balanced start takes tens of milliseconds or more. The
-nominal start-up in CI is 11.2 ms at tt, 6.0 ms at ss_cold and 14.4 ms at
-ff_hot. An earlier run on the schematic with four trim fingers settled 2
-of 30. This stays open (see the pending list).
+12.4 ms. Two samples settled at both levels: sample 1 in 12.2 ms at 4 nA
+and 0.6 ms at 4 uA, and sample 7 in 17.9 ms and 0.8 ms. Sample 21 settled
+at 4 nA in 5.6 ms and sample 5 at 4 nA in 21.1 ms, but neither at 4 uA;
+the other 26 were still outside the band at both levels at the end of the
+22 ms record. The comparators move their outputs on about 1 pA into
+8.1 pF, so a die that needs a trim far from the balanced start takes tens
+of milliseconds or more. The nominal start-up is 12.4 ms at tt, 7.7 ms at
+ss_cold and 14.6 ms at ff_hot (``signoff sim`` of the startup bench).
+With the filter capacitor of 17 units the same run settled 1 of 30
+(sample 4, in 13.1 ms), and an earlier run on the schematic with four trim
+fingers settled 2 of 30. This stays open (see the pending list).
 
 Operating point against a transient
 -----------------------------------
@@ -176,94 +190,95 @@ each 4 ms run; the window at 4 nA, 100 nA and 4 uA is in the datasheet.
      - gain ff_hot
      - THD ff_hot
    * - 4 nA
-     - 63.4
-     - 1.72
+     - 63.3
+     - 1.71
      - 81.1
      - 2.12
      - 0.619
      - 1.14
    * - 10 nA
      - 43
-     - 1.64
+     - 1.62
      - 49.3
-     - 1.66
-     - 0.752
-     - 2.53
+     - 1.64
+     - 0.759
+     - 2.55
    * - 20 nA
      - 24.2
-     - 1.5
+     - 1.47
      - 27.6
-     - 1.44
-     - 1.06
-     - 5.65
+     - 1.41
+     - 1.04
+     - 5.61
    * - 40 nA
      - 12.7
-     - 1.42
-     - 14.5
      - 1.37
-     - 1.64
+     - 14.5
+     - 1.31
+     - 1.65
      - 11.7
    * - 100 nA
      - 5.29
-     - 1.58
-     - 6.02
      - 1.51
+     - 6.02
+     - 1.42
      - 1.79
      - 16.6
    * - 200 nA
-     - 2.69
-     - 1.72
+     - 2.7
+     - 1.63
      - 3.06
-     - 1.65
+     - 1.53
      - 1.25
-     - 16.2
+     - 16.1
    * - 400 nA
      - 1.37
-     - 1.9
-     - 1.55
-     - 1.85
-     - 0.753
-     - 14.8
+     - 1.79
+     - 1.56
+     - 1.69
+     - 0.754
+     - 14.7
    * - 1 uA
-     - 0.564
-     - 2.16
-     - 0.637
-     - 2.13
-     - 0.353
-     - 13
+     - 0.565
+     - 2
+     - 0.639
+     - 1.9
+     - 0.354
+     - 12.9
    * - 2 uA
-     - 0.291
-     - 2.41
-     - 0.328
-     - 2.44
+     - 0.292
+     - 2.2
+     - 0.33
+     - 2.14
      - 0.194
-     - 12
+     - 11.9
    * - 4 uA
-     - 0.153
-     - 2.78
-     - 0.173
-     - 2.87
-     - 0.106
-     - 11.5
+     - 0.154
+     - 2.51
+     - 0.174
+     - 2.49
+     - 0.107
+     - 11.4
    * - 10 uA
-     - 0.0687
-     - 3.7
-     - 0.0776
-     - 3.92
-     - 0.0485
-     - 12.2
+     - 0.0691
+     - 3.35
+     - 0.0786
+     - 3.42
+     - 0.0489
+     - 12.1
    * - 20 uA
-     - 0.0393
-     - 5.01
-     - 0.0441
-     - 5.34
-     - 0.0273
-     - 14.3
+     - 0.0397
+     - 4.57
+     - 0.0451
+     - 4.67
+     - 0.0276
+     - 14
 
 At tt and ss_cold the carrier holds from 4 nA to 20 uA, with THD below 5%
-up to 10 uA and 5.0% and 5.3% at 20 uA. The lowest trough of vout is
-114 mV at tt and 226 mV at ss_cold, both at 10 nA, and the highest peak
-611 mV at ss_cold and 20 uA. At ff_hot the carrier is lost at 4 nA and THD
+at every level (4.6% and 4.7% at 20 uA; 5.0% and 5.3% with the filter
+capacitor of 17 units). The lowest trough of vout is 114 mV at tt and
+226 mV at ss_cold, both at 10 nA, and the highest peak 614 mV at ss_cold
+and 20 uA. At ff_hot the carrier is lost at 4 nA and THD
 is above 5% from 20 nA up, for the reasons in the pending list. The first
 try of this run stopped at tt, where the transient's operating point fell
 back to a transient one at 4 uA (see the design failures); the sweep now
@@ -276,8 +291,10 @@ Crossings
 ``make crossings`` runs each block's shortest bench at the crossings of
 ``runs/crossings.toml``: the bias_reference and output_buffer block
 benches, the input_mirror block run (``mirror_law``), the offset_servo
-block bench and the rejection bench. It ran once on the present circuit,
-with every leaf extracted. The ss_cold row is the sign-off corner itself.
+block bench and the rejection bench, with every leaf extracted. The
+rejection columns ran on the present circuit; the other columns, which the
+filter capacitor does not enter, ran with the 17 units. The ss_cold row is
+the sign-off corner itself.
 
 .. list-table::
    :header-rows: 1
@@ -290,64 +307,65 @@ with every leaf extracted. The ss_cold row is the sign-off corner itself.
      - bias copy (nA)
      - pm_buffer (deg)
    * - ss_cold (ss, 0 C, 1.08 V, wcs)
-     - 16.2
-     - 10.5
+     - 18.7
+     - 12.9
      - 0.93
      - 7.42
      - 52.5
      - 90.3
    * - ff_hot_low (ff, 70 C, 1.08 V, bcs)
-     - 17.8
-     - 14.5
+     - 20.4
+     - 17.1
      - 0.59
      - 4.39
      - 57.6
      - 90.4
    * - ff_hot_wcs (ff, 70 C, 1.32 V, wcs)
-     - 19.7
-     - 16.7
+     - 22.3
+     - 19.3
      - 0.60
      - 4.04
      - 60.6
      - 90.4
    * - ss_cold_bcs (ss, 0 C, 1.08 V, bcs)
-     - 14.5
-     - 8.9
+     - 17.0
+     - 11.3
      - 0.93
      - 7.42
      - 52.5
      - 90.3
    * - sf_cold (sf, 0 C, 1.08 V)
-     - 16.8
-     - 11.5
+     - 19.3
+     - 14.0
      - 0.88
      - 6.40
      - 53.7
      - 90.3
    * - sf_hot (sf, 70 C, 1.32 V)
-     - 20.9
-     - 16.5
+     - 23.5
+     - 19.0
      - 0.39
      - 4.86
      - 57.6
      - 90.5
    * - fs_cold (fs, 0 C, 1.08 V)
-     - 16.8
-     - 11.5
+     - 19.4
+     - 14.0
      - 0.90
      - 6.24
      - 52.8
      - 90.1
    * - fs_hot (fs, 70 C, 1.32 V)
-     - 20.5
-     - 16.6
+     - 23.1
+     - 19.2
      - 0.42
      - 4.47
      - 55.3
      - 90.3
 
 Rejection at 4 uA holds 14 dB at every crossing, least at ss with the bcs
-capacitor (14.5 dB, review finding L5). The bias reference starts within
+capacitor (17.0 dB; 14.5 dB with 17 units, review finding L5). At 20 uA,
+a stretch level, it reads 11.3 to 19.3 dB. The bias reference starts within
 0.22 ms and its copy stays within 52 to 61 nA, and the buffer keeps 90
 degrees with 120 to 144 kHz of bandwidth everywhere. P0's share at 4 nA
 is read through P2, which over-reads P0 at 70 C (see the bypass law
@@ -357,14 +375,17 @@ the pending list with the fast-hot corner).
 
 The offset_servo block bench was run again at the eight crossings on the
 present circuit with every leaf extracted, with the shot noise held 5 us
-(``signoff sim runs/crossings.toml servo_block`` at each crossing). Each
-run now finishes in minutes. At the four 0 C crossings (ss_cold,
-ss_cold_bcs, sf_cold, fs_cold) its first operating point fails and falls
-back to a transient one, which its post refuses, with gmin at 1e-11 to
-1e-15 alike, so those crossings give no servo figure; the front end's own
-benches converge at ss_cold in CI, and the offset_servo configuration's run
-of this bench, with only the servo extracted, finishes at the three
-sign-off corners. At the four 70 C crossings:
+and a gmin of 1e-14 (``signoff sim runs/crossings.toml servo_block`` at each
+crossing). Each run finishes in minutes. At the four 0 C crossings
+(ss_cold, ss_cold_bcs, sf_cold, fs_cold) operating points fail and fall
+back to transient ones, which its post refuses (gmin from 1e-11 to 1e-15
+gave the same with the 17 units), so those crossings give no servo figure;
+the front end's own benches converge at ss_cold in CI, and the
+offset_servo configuration's run of this bench, with only the servo
+extracted, finishes at the three sign-off corners. With every leaf
+extracted, ``make servo_block`` at tt now loses one of its deliberate
+mismatch operating points at 4 nA, at every gmin from 1e-11 to 1e-15. At
+the four 70 C crossings:
 
 .. list-table::
    :header-rows: 1
@@ -376,28 +397,29 @@ sign-off corners. At the four 70 C crossings:
      - start-up at 4 nA (ms)
    * - ff_hot_low
      - 180 (loop gain below 1)
-     - 96.7
-     - 17.5
+     - 95.9
+     - 20.1
      - 0.1
    * - ff_hot_wcs
      - 180 (loop gain below 1)
-     - 95.1
-     - 19.4
+     - 94.1
+     - 22.0
      - 0.1
    * - sf_hot
-     - 85.2
-     - 96.6
-     - 21.1
-     - 21.2
+     - 80.4
+     - 96.3
+     - 23.7
+     - 22.6
    * - fs_hot
      - 109
-     - 89.7
-     - 20.4
-     - 8.0
+     - 88.7
+     - 22.8
+     - 9.3
 
 The block bench's start-up is a nominal die from a 100 us supply ramp with
-the carrier on (11.5 ms at tt), so at sf, 70 C and 1.32 V a nominal die
-takes 21.2 ms against the startup row's 20 ms; this is listed with the
+the carrier on (12.3 ms at tt in the offset_servo configuration), so at
+sf, 70 C and 1.32 V a nominal die takes 22.6 ms (21.2 ms with 17 units)
+against the startup row's 20 ms; this is listed with the
 crossings in the pending list. The earlier run (1 us noise hold) took 28 minutes at ss_cold
 with the same operating-point failure, and passed signoff's 30-minute limit
 at five crossings.
@@ -408,10 +430,11 @@ Model against the transistors
 the transistors (extracted leaves) at every half decade of ambient with a
 10% carrier, and the model's 10 s spectrum at 100 nA with a 2% heartbeat at
 1.2 Hz. Gains are in mV/nA, and the gap is the model's in dB.
-The table ran with the shot noise held 1 us and 1 us steps. ``make plots``
-ran the tt column again with the 5 us hold and 2 us steps of CI: the
-transistors then read 63.6 mV/nA at 4 nA (gap 0.04 dB), and every other
-gap is within 0.02 dB of the table.
+The table ran with the shot noise held 1 us and 1 us steps and the filter
+capacitor of 17 units. ``make plots`` ran the tt column again on the
+present circuit with the 5 us hold and 2 us steps of CI: the transistors
+then read 63.6 mV/nA at 4 nA (gap 0.04 dB), and every other gap is within
+0.03 dB of the table.
 
 .. list-table::
    :header-rows: 1

@@ -8,25 +8,30 @@ proc stub {x y1 y2} {
 }
 
 # filter capacitor
-# Seventeen units fill three columns of six but for the bottom right
+# Twenty-three units fill four columns of six but for the bottom right
 # place, which holds the transistors. The generator joins its units only
 # within a column, so Metal5 in the gaps joins the bottom plates and a
 # TopMetal1 strap 2 um above the top row joins the top plates.
 set unit_pitch 31.8
 set pair_x [expr {-$unit_pitch / 2.0}]
+set left_x [expr {-1.5 * $unit_pitch}]
 set single_x [expr {1.5 * $unit_pitch}]
 set pair [device cap_cmim w 30 l 30 nx 2 ny 6]
+set column [device cap_cmim w 30 l 30 nx 1 ny 6]
 set single [device cap_cmim w 30 l 30 nx 1 ny 5]
 place $pair xc_0 0 0
+place $column xc_2 $left_x 0
 place $single xc_1 $single_x [expr {$unit_pitch / 2.0}]
 set array_top [expr {3 * $unit_pitch}]
 set array_bottom [expr {-3 * $unit_pitch}]
 set single_bottom [expr {-2 * $unit_pitch}]
-rect m5 -0.3 [expr {$array_bottom + 0.3}] 0.3 [expr {$array_top - 0.3}]
+foreach x [list [expr {-$unit_pitch}] 0] {
+    rect m5 [expr {$x - 0.3}] [expr {$array_bottom + 0.3}] [expr {$x + 0.3}] [expr {$array_top - 0.3}]
+}
 rect m5 [expr {$unit_pitch - 0.3}] [expr {$single_bottom + 0.3}] [expr {$unit_pitch + 0.3}] [expr {$array_top - 0.3}]
 set strap_y [expr {$array_top + 1.7}]
-rect m6 [expr {$pair_x - 0.82}] [expr {$strap_y - 0.82}] [expr {$single_x + 0.82}] [expr {$strap_y + 0.82}]
-foreach x [list $pair_x [expr {-$pair_x}] $single_x] {
+rect m6 [expr {$left_x - 0.82}] [expr {$strap_y - 0.82}] [expr {$single_x + 0.82}] [expr {$strap_y + 0.82}]
+foreach x [list $left_x $pair_x [expr {-$pair_x}] $single_x] {
     rect m6 [expr {$x - 0.82}] [expr {$array_top - 0.4}] [expr {$x + 0.82}] $strap_y
 }
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Filter diode N1 with its 22.9 pF hold capacitor and the output sink.} -340 -360 0 0 0.3 0.3 {}
+T {Filter diode N1 with its 31.0 pF hold capacitor and the output sink.} -340 -360 0 0 0.3 0.3 {}
 T {Every instance drops m from the symbol format, because all ratios are built from ng fingers.} -340 -320 0 0 0.2 0.2 {}
 T {Filter diode, one unit} 0 60 0 0 0.2 0.2 {}
 T {Minimum length keeps
@@ -17,9 +17,11 @@ T {Fast charge of vgn} 560 60 0 0 0.2 0.2 {}
 T {Conducts while vout is high.
 Minimum size keeps its
 leakage near 1 pA.} 560 90 0 0 0.2 0.2 {}
-T {Filter capacitor, 22.9 pF} 0 520 0 0 0.2 0.2 {}
-T {Split into 17 units of 30 x 30 um because
-rule MIM.g limits the area of a single MIM.} 0 550 0 0 0.2 0.2 {}
+T {Filter capacitor, 31.0 pF} 0 680 0 0 0.2 0.2 {}
+T {Split into 23 units of 30 x 30 um because
+rule MIM.g limits the area of a single MIM.
+Sized for the 4 uA rejection of a 3-sigma die,
+whose law mismatch doubles the current of P1.} 0 710 0 0 0.2 0.2 {}
 T {Output floor, 96 fF} 1480 60 0 0 0.2 0.2 {}
 T {About 130 fF on vout with
 devices and wiring.} 1480 90 0 0 0.2 0.2 {}
@@ -240,3 +242,57 @@ C {lab_pin.sym} 740 0 0 0 {name=l63 lab=vgn}
 T {fast pull-down of vgn
 into vout after a step up;
 minimum size, as N4} 820 -60 0 0 0.2 0.2 {}
+N 20 590 160 590 {lab=vgn}
+N 20 650 160 650 {lab=vss}
+N 160 590 300 590 {lab=vgn}
+N 160 650 300 650 {lab=vss}
+N 300 590 440 590 {lab=vgn}
+N 300 650 440 650 {lab=vss}
+N 440 590 580 590 {lab=vgn}
+N 440 650 580 650 {lab=vss}
+N 580 590 720 590 {lab=vgn}
+N 580 650 720 650 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 20 620 0 0 {name=C19
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 160 620 0 0 {name=C20
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 300 620 0 0 {name=C21
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 440 620 0 0 {name=C22
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 580 620 0 0 {name=C23
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {sg13g2_pr/cap_cmim.sym} 720 620 0 0 {name=C24
+model=cap_cmim
+w=30u
+l=30u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"
+}
+C {lab_pin.sym} 20 590 0 0 {name=l40 lab=vgn}
+C {lab_pin.sym} 20 650 0 0 {name=l41 lab=vss}

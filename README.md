@@ -11,7 +11,7 @@ Current-to-Voltage Converters" (section II) from 0.18 um to this kit.
  photodiode                                                         vdd
      |                                                               |
     pd ---> input_mirror --P1--> vgn: current_filter                 |
-            P0 diode, P2, leg      N1 diode + 22.9 pF, N2, N4, N6    |
+            P0 diode, P2, leg      N1 diode + 31.0 pF, N2, N4, N6    |
             law copies of P0           |        |                    |
             D1, D2 --vsh--> level_follower      |                    |
             D3 <----mid-----+          v        |                    |
@@ -67,28 +67,28 @@ cores, nearly all of it in `make check`.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | gain_4n | at least 20 mV/nA | 63.7 | 81.4 | 0.62 | pending (ff_hot) |
-| gain_ratio | at least 40 dB | 52.4 | 53.5 | 14.5 | pending (ff_hot) |
-| thd_4n | at most 5 % | 1.68 | 2.09 | 1.10 | met |
-| thd_4u | at most 5 % | 2.78 | 2.87 | 11.5 | pending (ff_hot) |
-| rejection | at least 14 dB | 18.8 | 16.2 | 18.0 | met |
-| offset | within 40 mV | -28.9 to +27.8 | | | met |
-| noise | at most 150 fA/rtHz | 101 | 100 | 1175 | pending (ff_hot) |
+| gain_ratio | at least 40 dB | 52.4 | 53.4 | 14.4 | pending (ff_hot) |
+| thd_4n | at most 5 % | 1.67 | 2.08 | 1.10 | met |
+| thd_4u | at most 5 % | 2.51 | 2.49 | 11.4 | pending (ff_hot) |
+| rejection | at least 14 dB | 21.4 | 18.7 | 20.6 | met |
+| offset | within 40 mV | -21.7 to +21.5 | | | met |
+| noise | at most 150 fA/rtHz | 101 | 100 | 1174 | pending (ff_hot) |
 | supply (tt only) | at most 500 nA | 86.3 | | | met |
 | function_typical (tt only) | at least 4 mV | 25.5 |  |  | met |
 | function | at least 4 mV | 25.5 | 32.4 | 0.25 | pending (ff_hot) |
 | function_drawn (extracted top) | at least 4 mV | 26.4 | 33.9 | 0.25 | pending (ff_hot) |
 | stability_input (4 levels) | at least 45 deg | 105 | 105 | 106 | met |
-| stability_servo (4 levels) | at least 45 deg | 71.0 | 79.8 | 95.1 | met |
+| stability_servo (4 levels) | at least 45 deg | 65.5 | 76.2 | 94.0 | met |
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 105 | 105 | 106 | met |
-| startup | at most 20 ms | 11.2 | 6.0 | 14.4 | met on a nominal die; slow over mismatch (pending) |
+| startup | at most 20 ms | 12.4 | 7.7 | 14.6 | met on a nominal die; slow over mismatch (pending) |
 | model_agreement | at most 1.5 dB | 0.17 | 0.19 | 0.66 | met |
 | model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
 | model_gain_4n_typical (own row, model) | at least 20 mV/nA | 63.9 | | | met |
 | model_record (stretch) | 0 failed checks | 1 | 1 | 5 | missed |
-| offset_open (stretch) | reported | -530 to +424 | | | reported |
-| step_down (stretch) | at most 5 ms | 8.2 | 8.9 | 3.1 | missed |
-| rejection_20u (stretch) | at least 14 dB | 14.0 | 10.5 | 15.0 | missed at ss_cold |
+| offset_open (stretch) | reported | -450 to +316 | | | reported |
+| step_down (stretch) | at most 5 ms | 10.9 | 11.5 | 3.8 | missed |
+| rejection_20u (stretch) | at least 14 dB | 16.5 | 12.9 | 17.6 | missed at ss_cold |
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
 the table gives the worst of the four. Every binding row is met at tt and
@@ -97,9 +97,9 @@ leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C (the design
 failures, the fast-hot corner), and THD at 4 uA
 because vgn there leaves N2 too little drain voltage. Over the 30
 mismatch samples at tt on the extracted leaves (`make servo_mc`, `make
-startup_mc`), the servo keeps at least 64.7 degrees, but one sample reads
-12.3 dB of rejection at 4 uA against 14, and only 1 of 30 starts within
-20 ms; these two stand in signoff/pending too. The design failures record three attempts at the fast-hot
+startup_mc`), the servo keeps at least 57.4 degrees and rejection at 4 uA
+reads 14.8 dB or more, but only 2 of 30 start within 20 ms, which stands
+in signoff/pending too. The design failures record three attempts at the fast-hot
 corner (a PMOS filter pair, an hv leg with a four-diode law, an hv filter
 pair), none of which closed it, and "Longer runs" records the runs outside CI (law, mismatch, start-up over mismatch,
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
