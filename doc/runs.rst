@@ -167,9 +167,10 @@ Operating point against a transient
 ``make offset_check`` takes the offset bench's operating point at 100 nA
 and runs 40 ms of transient from it, at tt on the present circuit with
 every leaf extracted. The operating point gives vout - vgn = -0.110 mV,
-the first millisecond of the transient -0.121 mV and the last millisecond
+the first millisecond of the transient -0.126 mV and the last millisecond
 -0.124 mV, a drift of 14 uV, so the operating point is a settled state of
-both loops. (The first run, on the schematic with four trim fingers, gave
+both loops (with the 17 filter units: -0.121 mV in the first millisecond,
+the same drift). (The first run, on the schematic with four trim fingers, gave
 a drift of 3.6 uV.)
 
 Ambient sweep
