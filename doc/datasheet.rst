@@ -397,12 +397,12 @@ compares.
      - 63.9 / 5.20 / 0.151
      - 63.6 / 5.30 / 0.153
      - 0.17
-     - 1 (100 nA to 4 nA settles in 21.7 ms)
+     - 1 (100 nA to 4 nA settles in 37.2 ms)
    * - ss_cold
      - 80.8 / 5.88 / 0.170
      - 81.2 / 6.00 / 0.172
      - 0.19
-     - 1 (100 nA to 4 nA settles in 32 ms)
+     - 1 (100 nA to 4 nA settles in 34.6 ms)
    * - ff_hot
      - 0.67 / 1.90 / 0.120
      - 0.62 / 1.88 / 0.117
@@ -415,7 +415,8 @@ The plot is ``make plots``, from the ``model_sweep`` bench at tt: the model
 and the extracted leaves at every half decade (the longer runs give every
 corner). The table's figures are from ``signoff sim signoff/mendrange.toml
 model`` on the extracted leaves, as CI runs it. The record's slow step down from 100 nA to
-4 nA is the filter corner of 51 Hz at 4 nA together with the servo, the
+4 nA is the filter corner of about 38 Hz at 4 nA (N1's 0.25 nA on
+31.0 pF) together with the servo, the
 same tail that makes the step_down row a stretch. At ff_hot the model
 follows the transistors' lost conversion, because its tables come from the
 same block runs.

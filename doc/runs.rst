@@ -431,11 +431,9 @@ Model against the transistors
 the transistors (extracted leaves) at every half decade of ambient with a
 10% carrier, and the model's 10 s spectrum at 100 nA with a 2% heartbeat at
 1.2 Hz. Gains are in mV/nA, and the gap is the model's in dB.
-The table ran with the shot noise held 1 us and 1 us steps and the filter
-capacitor of 17 units. ``make plots`` ran the tt column again on the
-present circuit with the 5 us hold and 2 us steps of CI: the transistors
-then read 63.6 mV/nA at 4 nA (gap 0.04 dB), and every other gap is within
-0.03 dB of the table.
+The table ran on the present circuit with every leaf extracted, with the
+5 us hold and 2 us steps of CI. An earlier run with the 1 us hold and the
+filter capacitor of 17 units gave every gap within 0.05 dB of it.
 
 .. list-table::
    :header-rows: 1
@@ -450,74 +448,74 @@ then read 63.6 mV/nA at 4 nA (gap 0.04 dB), and every other gap is within
      - gap ff_hot
    * - 4 nA
      - 63.9
-     - 63.9
-     - -0.01
-     - -0.09
+     - 63.6
+     - 0.04
+     - -0.04
      - 0.668
      - 0.619
-     - 0.65
+     - 0.66
    * - 12.6 nA
      - 32.8
      - 36.2
-     - -0.86
-     - -0.11
+     - -0.85
+     - -0.09
      - 1.15
-     - 0.831
-     - 2.84
+     - 0.828
+     - 2.87
    * - 40 nA
      - 12.5
      - 12.8
-     - -0.21
-     - -0.22
+     - -0.19
+     - -0.20
      - 1.99
      - 1.66
-     - 1.58
+     - 1.59
    * - 126 nA
-     - 4.14
+     - 4.15
      - 4.22
+     - -0.16
      - -0.17
-     - -0.18
-     - 1.65
-     - 1.73
-     - -0.36
+     - 1.66
+     - 1.72
+     - -0.35
    * - 400 nA
      - 1.35
      - 1.37
-     - -0.15
-     - -0.17
-     - 0.847
-     - 0.826
-     - 0.21
-   * - 1.26 uA
-     - 0.452
-     - 0.450
-     - 0.05
-     - 0.05
-     - 0.320
-     - 0.318
-     - 0.04
-   * - 4 uA
-     - 0.151
-     - 0.153
-     - -0.12
      - -0.14
-     - 0.120
+     - -0.15
+     - 0.848
+     - 0.825
+     - 0.23
+   * - 1.26 uA
+     - 0.453
+     - 0.45
+     - 0.06
+     - 0.06
+     - 0.321
+     - 0.319
+     - 0.05
+   * - 4 uA
+     - 0.152
+     - 0.153
+     - -0.10
+     - -0.12
+     - 0.121
      - 0.117
-     - 0.24
+     - 0.26
    * - 12.6 uA
-     - 0.0585
-     - 0.0566
-     - 0.28
-     - 0.10
-     - 0.0603
-     - 0.0445
-     - 2.64
+     - 0.059
+     - 0.057
+     - 0.30
+     - 0.12
+     - 0.0607
+     - 0.0447
+     - 2.65
 
 At tt and ss_cold the model stays within 0.9 dB of the transistors over the
-whole range. At ff_hot it misses by up to 2.8 dB at 12.6 nA and 12.6 uA,
+whole range. At ff_hot it misses by up to 2.9 dB at 12.6 nA and 12.6 uA,
 where the transistors' output is clipped (the fast-hot corner of the
 pending list) and the model, which is linear about each level's operating
 point apart from N1's exponential, is not. In the spectrum the heartbeat
 sidebands 1.2 Hz either side of 10 kHz sit at -40.0 dBc at every corner, as at the
 input, so the model passes the pulse unchanged; the second harmonic is
--49.7 dBc at tt (-49.3 at ff_hot) and the third -95.6 dBc (-69.8).
+-49.7 dBc at tt (-49.4 at ff_hot) and the third -95.6 dBc (-69.9).
