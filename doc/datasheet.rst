@@ -415,8 +415,9 @@ The plot is ``make plots``, from the ``model_sweep`` bench at tt: the model
 and the extracted leaves at every half decade (the longer runs give every
 corner). The table's figures are from ``signoff sim signoff/mendrange.toml
 model`` on the extracted leaves, as CI runs it. The record's slow step down from 100 nA to
-4 nA is the filter corner of about 38 Hz at 4 nA (N1's 0.25 nA on
-31.0 pF) together with the servo, the
+4 nA is the filter corner at 4 nA, about 38 Hz by hand from N1's 0.25 nA
+in the model bench's block run (extracted leaves) on 31.0 pF, together
+with the servo, the
 same tail that makes the step_down row a stretch. At ff_hot the model
 follows the transistors' lost conversion, because its tables come from the
 same block runs.

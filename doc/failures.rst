@@ -390,8 +390,7 @@ bench powers the nominal die up into that point.
 
 Operating points after the filter grew
 --------------------------------------
-The 23-unit filter adds six units, each with its own inner node, and the
-solver then pivots otherwise. Two operating points that had converged fell
+With the 23-unit filter, two operating points that had converged fell
 back to transient ones: the model bench's block run at ss_cold and 4 nA
 (gmin 1e-14), and the servo block bench's start-up run at ss_cold, whose
 own operating point starts from a supply at 0 V (default gmin). In the
@@ -400,7 +399,14 @@ transient operating point is not a settled one. Fix: the block run takes a
 gmin of 1e-13 and the servo block bench 1e-14, each checked at the three
 corners; with 1e-13 the servo block bench lost its 4 nA operating point at
 tt instead. A pivot tolerance of 1e-20 and the KLU solver both converged in
-the block run but not in the start-up run.
+the block run but not in the start-up run. Cause: not proven. A capacitor
+does not enter the operating point, but each new unit adds an inner node,
+which changes the solver's pivot order; the servo's pA tails leave the
+operating point so ill-conditioned that the order decides. The fixes are
+bench settings, not a mend of that conditioning, and one failure is left:
+``make servo_block`` with every leaf extracted loses one deliberate-mismatch
+operating point at 4 nA at tt at every gmin from 1e-11 to 1e-15, which
+stands with the crossings in the pending list.
 
 Servo block bench at the 0 C crossings
 --------------------------------------
