@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+cores := $(shell nproc)
 
 .DELETE_ON_ERROR:
 
@@ -44,7 +45,8 @@ build/netlists/%.spice: xschem/%.sch
 
 # checks
 
-.PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check model_sweep
+.PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check model_sweep \
+	temperature operating_points
 
 # what CI runs: every configuration in signoff/, each to its verdict. The
 # configurations run side by side, because the front end's transients leave
@@ -70,6 +72,16 @@ run: netlists
 # the offset bench's operating point against a 40 ms transient, at tt
 offset_check: netlists
 	signoff sim signoff/mendrange.toml offset_transient --corner tt
+
+# the carrier at tt and ff from 0 to 70 C, at 1.2 and 1.32 V
+temperature: netlists layout
+	signoff sim signoff/mendrange.toml carrier --corner tt,ff_hot --at temp=0,27,50,70 --at vdd=1.2,1.32 \
+		-j $(cores) --out build/temperature
+
+# the plain deck's operating points at tt, ss and ff from 0 to 70 C
+operating_points: netlists layout
+	signoff sim runs/operating_points.toml operating_point --corner tt,ss_cold,ff_hot --at temp=0,27,50,70 \
+		-j $(cores) --out build/operating_points
 
 # the 20% carrier from 4 nA to 20 uA at every corner
 sweep: netlists layout

@@ -1,5 +1,6 @@
 * mendrange front end with the estimated loads of the wires between cells
-.include spice/front_end_core.spice
+* the core beside this file, wherever the including deck sits
+.include front_end_core.spice
 
 * estimated wire loads of the long nets, until the drawn top gives real ones
 .subckt wire_loads vss pd vgn vout vsh
