@@ -48,10 +48,11 @@ build/netlists/%.spice: xschem/%.sch
 .PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check model_sweep \
 	temperature operating_points
 
-# what CI runs: every configuration in signoff/, each to its verdict. The
+# what CI runs: every configuration in signoff/, each to its verdict (the
+# limits and the simulator options are parts that configurations include). The
 # configurations run side by side, because the front end's transients leave
 # cores idle near their end; each one's output is printed whole.
-configs := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+configs := $(filter-out %.limits.toml signoff/simulator.toml,$(wildcard signoff/*.toml))
 verdicts := $(patsubst signoff/%.toml,verdict-%,$(configs))
 check: netlists layout test
 	$(MAKE) --no-print-directory --keep-going --jobs=$(words $(verdicts)) --output-sync=target $(verdicts)

@@ -19,11 +19,7 @@ xpd pd 0 light photodiode ishot=100n
 
 xdut vdd 0 pd ibias out front_end
 
-* The transient's own operating point failed with the default gmin of
-* 1e-12 once the leaves were extracted; a smaller gmin converges and loads
-* the pA nodes of the servo less.
 * 2 us steps, 50 a carrier period
-.options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(out) v(xdut.vout) v(xdut.vgn) v(level)
 op

@@ -17,7 +17,6 @@ xpd pd 0 light photodiode ishot=4n
 
 xdut vdd 0 pd ibias out front_end
 
-.options method=gear reltol=1e-4
 .control
 op
 noise v(out) vlight dec 10 100 1meg

@@ -17,7 +17,6 @@ xpd pd 0 light photodiode ishot=100n
 
 xdut vdd 0 pd ibias out front_end
 
-.options method=gear reltol=1e-4
 .control
 op
 let vout_vgn = (v(xdut.vout) - v(xdut.vgn)) * 1000

@@ -20,7 +20,6 @@ xpd pd 0 light photodiode ishot=100n
 xcore vdd 0 pd ibias out vgn vout vsh vsh leg leg vout vdd out front_end_core
 xwires 0 pd vgn vout vsh wire_loads
 
-.options method=gear reltol=1e-4
 .control
 op
 let vout_vgn = (v(vout) - v(vgn)) * 1000

@@ -19,12 +19,6 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
-* One mismatch sample's operating point fell back to a transient one on
-* the extracted leaves with the default gmin of 1e-12; 1e-13 converges.
-* Another found only vout at ground that way; Newton seeded with vout and
-* vgn together finds the working point, where the nominal start-up ends.
-.nodeset v(xdut.vout)=0.2 v(xdut.vgn)=0.2
-.options method=gear reltol=1e-4 gmin=1e-13
 .control
 set worst = 1000
 

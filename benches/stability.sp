@@ -33,9 +33,6 @@ vleg leggate legdrive dc 0 ac 0
 vservo vservo vout dc 0 ac 0
 vbuffer vn out dc 0 ac 0
 
-* One mismatch sample's operating point fell back to a transient one on
-* the extracted leaves with the default gmin of 1e-12; 1e-13 converges.
-.options method=gear reltol=1e-4 gmin=1e-13
 .control
 save all
 

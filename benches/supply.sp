@@ -20,7 +20,6 @@ xdut vdd 0 pd ibias out front_end
 * dark current of the bench photodiode, as a voltage
 bdark darkref 0 v = 10e-12 * pow(2, (temper - 27) / 10)
 
-.options method=gear reltol=1e-4
 .control
 save i(vsupply) v(darkref)
 op

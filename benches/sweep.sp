@@ -19,10 +19,6 @@ xpd pd 0 light photodiode ishot={idc}
 
 xdut vdd 0 pd ibias out front_end
 
-* The transient's own operating point failed at some level with gmin at
-* 1e-12 (the default), 1e-14 and 1e-15 once the leaves were extracted;
-* 1e-13 converges at every level of the three corners.
-.options method=gear reltol=1e-4 gmin=1e-13
 .control
 save v(out) v(xdut.vout) v(xdut.vgn)
 

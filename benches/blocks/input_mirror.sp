@@ -21,7 +21,6 @@ vvgn vgnm vgn dc 0
 xfollow vdd 0 vbp vsh mid level_follower
 xfilter vdd 0 vgn vout current_filter
 
-.options method=gear reltol=1e-4
 .control
 
 * 4n

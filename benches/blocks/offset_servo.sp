@@ -52,10 +52,6 @@ vinject inject 0 dc 0 ac 1
 imismatch_a 0 vout_a dc 0
 imismatch_b 0 vout_b dc 0
 
-* The start-up run's own operating point, from a supply at 0 V, fell back
-* to a transient one at ss_cold with the default gmin of 1e-12, and 1e-13
-* lost the 4 nA operating point at tt; 1e-14 converges at the three corners.
-.options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(vout_a) v(vgn_a) v(pd_a) v(vout_b) v(vgn_b) v(pd_b) v(sense) vsupply_a#branch vsupply_b#branch vp2#branch
 

@@ -32,10 +32,6 @@ ivgn 0 vgn dc 0 ac 0
 ivout 0 vout dc 0 ac 0
 cshort vout 0 1e-18
 
-* With the filter capacitor of 23 units the operating point at ss_cold and
-* 4 nA fell back to a transient one with gmin 1e-14; 1e-13 converges at
-* the three corners, as in the rejection and stability benches.
-.options method=gear reltol=1e-4 gmin=1e-13
 .control
 set levels = ( 4e-9 40e-9 100e-9 400e-9 4e-6 20e-6 )
 let index = 0

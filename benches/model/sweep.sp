@@ -17,7 +17,6 @@ xpd pd 0 light photodiode ishot={idc}
 xdut vdd 0 pd ibias out front_end
 
 * 2 us steps, 50 a carrier period
-.options method=gear reltol=1e-4 gmin=1e-14
 .control
 save v(out)
 
