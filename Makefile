@@ -46,7 +46,7 @@ build/netlists/%.spice: xschem/%.sch
 # checks
 
 .PHONY: check test run servo_mc startup_mc mirror_law servo_block sweep crossings offset_check model_sweep \
-	temperature operating_points
+	temperature operating_points hot_corner
 
 # what CI runs: every configuration in signoff/, each to its verdict (the
 # limits and the simulator options are parts that configurations include). The
@@ -83,6 +83,20 @@ temperature: netlists layout
 operating_points: netlists layout
 	signoff sim runs/operating_points.toml operating_point --corner tt,ss_cold,ff_hot --at temp=0,27,50,70 \
 		-j $(cores) --out build/operating_points
+
+# the hot-corner candidate on the schematic: its cells in runs/hot_corner
+# over the present netlists, through the front end's benches
+hot_corner: netlists
+	rm -rf build/hot_corner/netlists && mkdir -p build/hot_corner/netlists
+	cp build/netlists/*.spice build/hot_corner/netlists/
+	cp runs/hot_corner/*.spice build/hot_corner/netlists/
+	@status=0; \
+	signoff sim signoff/mendrange.toml carrier stability rejection noise supply startup function step model \
+		--schematic --corner tt,ss_cold,ff_hot --samples 0 -D netlists=build/hot_corner/netlists \
+		-j $(cores) --out build/hot_corner/runs || status=1; \
+	signoff sim signoff/mendrange.toml offset --schematic --corner tt --samples 30 \
+		-D netlists=build/hot_corner/netlists -j $(cores) --out build/hot_corner/offset || status=1; \
+	exit $$status
 
 # the 20% carrier from 4 nA to 20 uA at every corner
 sweep: netlists layout

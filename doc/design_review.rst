@@ -266,3 +266,138 @@ covers it. Runs named ``signoff run`` are the CI run of
        operating point, so such a run is reported as failed, never read.
        The failure itself stays where it occurs (see the longer runs).
      - review runs at sf_cold
+
+The hot corner on sg13_lv devices
+---------------------------------
+The change written in "The hot corner on sg13_lv" (the change note beside
+this file) was reviewed by one reading that had only the specification
+and the note, working ff_hot at 4 nA and 4 uA, ss_cold at 4 uA and 1.08 V,
+and a 3-sigma die through it by hand and with single-device runs (rows
+K). The findings that the plan's own review of that section made (H1 to
+H6) get rows too. The change is built as a candidate circuit on the
+schematic and drawn for four of its leaves, and it is not yet the landed
+front end (see the longer runs, "The hot-corner candidate"), so "fixed"
+below means fixed in the candidate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - H1
+     - A PMOS filter pair at the top rail leaves the copy 0.08 to 0.14 V
+       at the 4 nA crest at ff_hot, and no 5T buffer reaches that close
+       to vdd.
+     - Blocks gain_4n and thd_4n at ff_hot
+     - Not taken. The filter pair stays NMOS, with a 40-stack diode that
+       puts vgn at 0.19 V at 4 nA at ff_hot.
+     - current_filter block run (window table of the change note)
+   * - H2
+     - The PMOS pair's turnaround reads up to 3.2 times high at ff_hot.
+     - Blocks stability_servo and function at ff_hot
+     - Not taken, as H1.
+     - as H1
+   * - H3
+     - A stacked N1 against single N2 units wants A2 near 5 and about
+       1 pF at vout, or the 4 nA trough falls below the floor.
+     - Blocks thd_4n at ff_hot
+     - A2 = 20 with five N2 units and three cap_cmim units (about 4 pF)
+       at vout, because a single N2 unit needed a 3-sigma trim of 10 to
+       20 N1 currents (K1). Candidate on the schematic: gain_4n 75.3,
+       70.9 and 54.5 mV/nA and thd_4n 1.56, 1.43 and 1.17% at tt,
+       ss_cold and ff_hot.
+     - carrier bench at every corner (``make hot_corner``)
+   * - H4
+     - A law that reads vgn sees the servo's trim.
+     - Blocks P0's share at ff_hot, and start-up
+     - Kept as the rule: the law reads copies of P0 at pd.
+     - input_mirror block run; startup bench
+   * - H5
+     - The leg's floor holds only with its gate within 6 to 8 mV of vdd.
+     - Blocks gain_4n and noise at ff_hot
+     - The leg drive F2 (52 units in series on 0.5 nA) starves at 4 nA,
+       so its load takes legdrive to within 11 to 12 mV of vdd at
+       ff_hot. P0's share there reads 0.79 through P2, which over-reads
+       P0 (K6).
+     - input_mirror block bench ``share_4n`` at every corner
+   * - H6
+     - The first cut's 17-unit capacitor would give 11.8 dB at ss_cold.
+     - Blocks rejection
+     - 23 units kept. Rejection at 4 uA relies on P0 and P1 in moderate
+       inversion, shown by runs: 21.6 dB at ss, 0 C with the bcs
+       capacitor in the mirror block run, and a worst of 25.7 dB over 4 nA
+       to 4 uA at tt and ff_hot for the candidate on the schematic (its
+       ss_cold run lost the operating point).
+     - rejection bench; ``make crossings`` (ss_cold_bcs)
+   * - K1
+     - N2's threshold mismatch moves vout's DC level by 44 mV at 3 sigma,
+       so the 4 uA swing leaves a buffer window of 0.30 to 0.86 V at
+       ss_cold by 8 to 14 mV and reaches its bottom at ff_hot.
+     - Costs thd_4u on mismatched dies
+     - The buffer's load mirror is widened from 4u/1u to 16u/1u, which
+       lowers its V_SG by about 45 mV, so the window reaches 0.90 V at
+       ss_cold with 130 mV left on the input device and 87 degrees of
+       margin; N2 is five units rather than four.
+     - output_buffer block bench (DC sweep to 0.9 V); a mismatch run of
+       the carrier at ss_cold and ff_hot is still to be made
+   * - K2
+     - The law's NMOS turnaround of minimum units has a 3-sigma copy
+       error of 4.3 to 5.7 times, which no mismatch run contained.
+     - Costs rejection and the P0 share over mismatch
+     - In part. The reading assumed one 0.15u unit per level; NM and NS
+       are eight 0.3u fingers per level (1.25 um2), but NT, which feeds
+       D3, is one 0.3u finger per level, and its error enters the law
+       once. Open.
+     - ``make servo_mc`` on the candidate (rejection at 4 uA over 30
+       samples with the law), not yet run
+   * - K3
+     - A tenfold step down to 4 nA keeps N2 over-driven for 7 to 12 ms,
+       with vout below the buffer's window.
+     - Stretch row step_down
+     - None: halving C or doubling A1 costs 6 dB of rejection. The row
+       stays printed with its figure.
+     - step bench
+   * - K4
+     - With A2 = 20, P2 draws about 2.2 uA at 4 uA, so the front end
+       runs near 3 uW there against the specification's "under a
+       microwatt".
+     - Supply at 4 uA (the locked supply row is at 4 nA)
+     - Open and listed. At 4 nA the candidate draws 176 nA at tt against
+       the 500 nA row.
+     - supply bench; a supply reading at 4 uA is still to be added
+   * - K5
+     - The note's noise figures left out N2, whose flicker adds 34 to
+       48 fA/rtHz.
+     - Costs noise margin
+     - Measured whole: the candidate reads 84.5, 87.2 and 83.6 fA/rtHz
+       at tt, ss_cold and ff_hot on the schematic, against 150.
+     - noise bench
+   * - K6
+     - At ff_hot a leg V_SG of 11.5 mV and a P0 share of 0.831 cannot
+       both hold; 30 units at 11.5 mV carry 0.91 nA, a share of 0.77.
+     - Costs the P0-share budget (0.8) and gain_4n margin
+     - Open. The block bench reads the share through P2, whose higher
+       V_SD over-reads P0 at ff_hot; the leg's own current must be read.
+       The 4 nA gain at ff_hot is 54.5 mV/nA on the schematic all the
+       same.
+     - input_mirror block bench, with the leg current read directly
+   * - K7
+     - Operating points that fail at some levels at tt and ss_cold were
+       left to the simulator options; a failed point can hide a second
+       state of the law's loop.
+     - Doubt about every bench at ss_cold
+     - In part. The failures came with reltol at 1e-4 and follow the
+       solver's pivot order across more than a hundred inner nodes of
+       series stacks at pA; the front end's options are now ngspice's
+       defaults with gear integration, with which the landed circuit
+       converges everywhere. The candidate still loses the operating
+       point at ss_cold in some benches and in the extracted input_mirror
+       block bench unless a 1e13 ohm shunt and a gmin of 1e-13 are
+       added, and that shunt corrupts the servo. The candidate's start-up
+       runs end unsettled at 22 ms, so they neither show nor rule out a
+       second state.
+     - ``make operating_points``; startup bench

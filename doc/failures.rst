@@ -428,3 +428,96 @@ and 22.6 ms with the filter capacitor of 23 units.
 Cause: not isolated; in every start-up measured here the slow part is the
 servo's comparators, which slew on about 1 pA into 8.1 pF. Fix: not made; it stands with the crossings in the
 pending list.
+
+Operating points of the stacked cells at 0 C
+--------------------------------------------
+The candidate for the fast-hot corner (the change note "The hot corner on
+sg13_lv") lost its operating point at tt and ss_cold at 0 C in the block
+runs and in the carrier and stability benches, and the transient fallback
+failed with "timestep too small" as well. Cause: the benches' reltol of
+1e-4; the candidate has more than a hundred inner nodes of series stacks
+that carry pA, and with ngspice's default tolerance the same decks
+converge at tt, ss and ff from 0 to 70 C (the input_mirror block bench on
+the schematic), while the carrier figures of the landed circuit read the
+same to three digits at either setting. Fix: one set of options for every
+bench, gear integration with the default tolerances (signoff/simulator.toml).
+Still failing: on the candidate, some operating points at ss_cold (27 of
+30 offset samples and the rejection bench on the schematic, every level
+but 4 nA of the extracted input_mirror block bench) unless a 1e13 ohm
+shunt and a gmin of 1e-13 are added, and the shunt is not usable (next
+note).
+
+A node shunt that hides the servo
+---------------------------------
+With a 1e13 ohm shunt from every node to ground (rshunt) every operating
+point of the candidate converged, but the offset over 30 samples at tt
+read 3 sigma of -85 to +85 mV, against -23.8 to +23.5 mV for the same
+circuit without it. Cause: the shunt draws 0.1 pA from a node at 1 V,
+which is of the order of the comparators' branch currents (about 1 pA
+with 20-stack tails). Fix: none as an option. Figures of the servo are
+taken without the shunt, and the convergence at ss_cold stays open with
+the candidate.
+
+One N2 unit against the stacked diode
+-------------------------------------
+The first filter of the candidate had a single 0.15u/0.13u N2 unit beside
+the 40-stack N1 (A2 = 5). Over 30 mismatch samples the servo had to sink
+up to 9.8 N1 currents at tt and 20 at ss_cold and 4 nA at 3 sigma, beyond
+the trim stage's range. Cause: a single minimum unit has a threshold
+sigma near 28 mV, and vout's level follows it. Fix: five N2 units with
+A2 = 20 and about 4 pF at vout, which keeps the 4 nA gain; the 3-sigma
+need falls to 3.4 and 6.5 N1 currents (four units) and the supply at 4 uA
+rises to about 2.5 uA (design review K4).
+
+N1 current at 4 uA above the mirror's row
+-----------------------------------------
+With P1 twelve units in series (A1 = 1/12) the candidate's N1 current at
+4 uA read 10.5 nA at ss_cold, above the 9 nA of input_mirror's own row.
+Cause: the law leaves P0 at 126 nA there, against 109 nA at tt. Fix: P1
+of fifteen units (A1 = 1/15), 8.2 nA at ss_cold on the schematic; N2 went
+to five units to keep A2/A1 near the stack ratio.
+
+Carrier lifted at pd by the leg drive
+-------------------------------------
+A leg drive of 13 units at 2 nA converged everywhere but lifted the 4 nA
+carrier at pd to 1.9 times the input at tt (2.4 times near 6 kHz). Cause:
+below the coupling corner the law drives legdrive with about three times
+pd's swing, and the coupling units then load pd with a negative
+capacitance. Fix: 52 units at 0.5 nA, which puts the coupling corner near
+400 Hz; 7 to 9% of the lift remains at 10 kHz.
+
+Servo loop on the stacked filter
+--------------------------------
+With the landed comparators and a 13-stack trim tail on the candidate's
+filter, the servo's margin at 4 nA read 45.6 degrees at tt and 34.8 at
+ff_hot, crossing at 30 and 69 Hz against a filter corner of about 37 Hz.
+A first redesign with a tracking zero (C_s returned through a PMOS gated
+like the trim mirror) and 200-unit comparator tails held 59 and 62
+degrees where it converged, but its operating point was found only from
+hand-set nodesets and its start-up at ss_cold aborted. Cause: the
+comparators' gm at 70 C follows the leakage of the bias diode, 5 to 10
+times its tt value. Fix: 20-stack comparator tails, which halve the gm
+(pm_servo 61 and 66 degrees at tt and ss_cold, 49 at ff_hot), then a
+6-stack trim tail for range with twice the C_s (59, 67 and 48 degrees).
+The bias diode still sits below its leakage floor at ff_hot, where the
+crossing is 48 Hz at 4 nA and up to 104 Hz at 4 uA.
+
+Candidate start-up beyond 20 ms
+-------------------------------
+The candidate's start-up bench ends its 22 ms record unsettled at 4 nA
+and 4 uA at tt, ss_cold and ff_hot. Cause: not isolated. The servo's
+comparators slew on about 1 pA into twelve C_s units each, twice the
+landed C_s at half the landed tail current, and they must also carry the
+trim from its supply-ramp state. Fix: not made; a servo whose branch
+currents sit well above the leakage floor at 70 C, with its gm reduced
+by other means than the tail current, is the next attempt.
+
+Candidate transients at the ambient steps
+-----------------------------------------
+The function bench (4 nA to 100 nA to 4 uA) and the step bench at tt and
+ss_cold stop with "timestep too small" in the bench photodiode's junction
+at the steps, on the candidate's schematic with the front end's options.
+The landed circuit runs the same benches with the same options. Cause:
+not isolated; at each step pd must fall until the single-unit P0 and the
+leg take the new current, and the leg turns on only through the coupling
+units and the 52-unit leg drive. Fix: not made.

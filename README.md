@@ -114,8 +114,17 @@ runs what CI runs: the netlists from the xschem schematics, the layouts from
 the Magic scripts, the Tcl measurement tests, and `signoff run` on every
 configuration in signoff/. The longer runs are `make mirror_law`, `make
 servo_mc`, `make startup_mc`, `make sweep`, `make crossings`, `make
-offset_check` and `make model_sweep` (the model against the transistors at
-every half decade, and the model's long spectrum).
+offset_check`, `make model_sweep` (the model against the transistors at
+every half decade, and the model's long spectrum), `make temperature` (the
+carrier at tt and ff from 0 to 70 C at 1.2 and 1.32 V), `make
+operating_points` (the plain deck's operating point at tt, ss and ff from
+0 to 70 C) and `make hot_corner` (the fast-hot candidate on the schematic).
+
+Every bench runs with one set of simulator options, set once in
+signoff/simulator.toml: `method=gear` with ngspice's default tolerances,
+and no bench has a gmin, nodeset or initial condition of its own. A deck
+of your own can include spice/front_end.spice from any folder, because
+the top includes its core by a path relative to itself.
 
 The project needs `signoff`, the sign-off tool installed on the machine, as
 well as ngspice 45, xschem, Magic, netgen, KLayout, Verilator 5 with a C++ compiler, Tcl 8.6 with tcllib and
