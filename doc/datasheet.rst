@@ -147,7 +147,7 @@ extracted leaves. The table is the README's.
    * - startup
      - at most 20 ms
      - 12.4
-     - 7.7
+     - 7.6
      - 14.6
      - met on a nominal die; slow over mismatch (pending)
    * - model_agreement
@@ -182,9 +182,9 @@ extracted leaves. The table is the README's.
      - reported
    * - step_down (stretch)
      - at most 5 ms
-     - 10.9
+     - 10.8
      - 11.5
-     - 3.8
+     - 4.0
      - missed
    * - rejection_20u (stretch)
      - at least 14 dB

@@ -275,7 +275,7 @@ and the note, working ff_hot at 4 nA and 4 uA, ss_cold at 4 uA and 1.08 V,
 and a 3-sigma die through it by hand and with single-device runs (rows
 K). The findings that the plan's own review of that section made (H1 to
 H6) get rows too. The change is built as a candidate circuit on the
-schematic and drawn for four of its leaves, and it is not yet the landed
+schematic and drawn cell by cell, and it is not yet the landed
 front end (see the longer runs, "The hot-corner candidate"), so "fixed"
 below means fixed in the candidate.
 

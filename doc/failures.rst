@@ -518,6 +518,13 @@ The function bench (4 nA to 100 nA to 4 uA) and the step bench at tt and
 ss_cold stop with "timestep too small" in the bench photodiode's junction
 at the steps, on the candidate's schematic with the front end's options.
 The landed circuit runs the same benches with the same options. Cause:
-not isolated; at each step pd must fall until the single-unit P0 and the
-leg take the new current, and the leg turns on only through the coupling
-units and the 52-unit leg drive. Fix: not made.
+narrowed to the NMOS-input buffer. A deck of the step from 4 nA to
+100 nA alone stops 5.4 us into the 10 us edge with reltol at 1e-3 or
+1e-4, with the bench's junction or without it, while vout rises at
+about 0.2 V/us through 0.64 V and no saved node shows anything out of
+range; the same deck with the landed PMOS-input buffer runs through, and
+both NMOS-input buffers tried (a single 8u/2u pair, and the stacked pair
+with either load) stop at the same instant. With the landed buffer the
+whole function bench at tt still stops, at the step to 4 uA, and the
+start-up bench is still unsettled at 22 ms, so the buffer is not the
+only cause. Fix: not made.

@@ -727,9 +727,10 @@ benches stopped at the ambient steps at tt and ss_cold, the model's
 block run at ss_cold). The make target exits non-zero for those runs,
 after about 7 min on 6 cores.
 
-Four of the candidate's leaves were drawn: runs/hot_corner/drawn holds
-their schematics, layout scripts and block benches and the top's script
-as they were checked, to be moved into xschem/, layout/ and
+Five of the candidate's leaves were drawn, the servo at the step before
+its 6-stack tail and twelve C_s units: runs/hot_corner/drawn holds their
+schematics, layout scripts and block benches and the top's script (with
+today's servo) as they were checked, to be moved into xschem/, layout/ and
 benches/blocks/ once the servo follows. Each was run through its own
 configuration of signoff/ with the drawn cell in place of today's:
 
@@ -757,6 +758,12 @@ configuration of signoff/ with the drawn cell in place of today's:
      - clean, match
      - current_500 21.5 / 20.9 / 22.8 nA; SIGNOFF PASS
      - 731
+   * - offset_servo (13-stack trim tail, six C_s units per comparator)
+     - clean, match (104 devices)
+     - pm_servo_4n none / 63.7 read by hand / 49.1 deg; the block
+       bench's operating point at tt is lost, and its start-up at
+       ss_cold stops at the first step
+     - 14,540
    * - front_end (top)
      - clean, match (274 devices)
      - function_drawn not measured: with today's servo the function

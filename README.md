@@ -61,7 +61,7 @@ function row runs on the extracted top. The model rows come from the
 real-number model in model/, whose tables the model bench takes from block
 runs of the same extracted leaves. The offset rows are 3 sigma about the mean over 30
 fixed-seed mismatch samples at tt. The figures are those of the CI run in a
-clean clone with an empty HOME, where `.ci/run` took 10 min 44 s on 8
+clean clone with an empty HOME, where `.ci/run` took 6 min 34 s on 8
 cores, nearly all of it in `make check`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -81,13 +81,13 @@ cores, nearly all of it in `make check`.
 | stability_servo (4 levels) | at least 45 deg | 65.5 | 76.2 | 94.0 | met |
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 105 | 105 | 106 | met |
-| startup | at most 20 ms | 12.4 | 7.7 | 14.6 | met on a nominal die; slow over mismatch (pending) |
+| startup | at most 20 ms | 12.4 | 7.6 | 14.6 | met on a nominal die; slow over mismatch (pending) |
 | model_agreement | at most 1.5 dB | 0.17 | 0.19 | 0.66 | met |
 | model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
 | model_gain_4n_typical (own row, model) | at least 20 mV/nA | 63.9 | | | met |
 | model_record (stretch) | 0 failed checks | 1 | 1 | 5 | missed |
 | offset_open (stretch) | reported | -450 to +316 | | | reported |
-| step_down (stretch) | at most 5 ms | 10.9 | 11.5 | 3.8 | missed |
+| step_down (stretch) | at most 5 ms | 10.8 | 11.5 | 4.0 | missed |
 | rejection_20u (stretch) | at least 14 dB | 16.5 | 12.9 | 17.6 | missed at ss_cold |
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
@@ -104,7 +104,19 @@ corner (a PMOS filter pair, an hv leg with a four-diode law, an hv filter
 pair), none of which closed it, and "Longer runs" records the runs outside CI (law, mismatch, start-up over mismatch,
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
 its own configuration in signoff/ with DRC, LVS and one row on its block
-bench.
+bench. `make temperature` shows the failure reaching inside the corners:
+the 4 nA gain is 15.9 mV/nA at tt and 70 C and 2.8 mV/nA at ff and 50 C.
+
+A redesign for the fast-hot corner on sg13_lv devices is written up in
+doc/hot_corner.rst with its review: a single 0.3u/2u P0 unit with a
+30-unit leg whose drive pins the leg gate to vdd at the low end, a
+40-stack filter diode against five single N2 units, an NMOS-input buffer
+and a retuned servo. Its cells are in runs/hot_corner, and on the
+schematic (`make hot_corner`) it reads 75.3, 70.9 and 54.5 mV/nA at 4 nA
+and 1.2 to 3.1% THD at tt, ss_cold and ff_hot. It is not the front end
+yet: its start-up, its transients at ambient steps and some operating
+points at ss_cold fail, and its servo is drawn only at an earlier step
+(the `hot_corner` row of signoff/pending).
 
 ## Use
 
