@@ -505,12 +505,15 @@ crossing is 48 Hz at 4 nA and up to 104 Hz at 4 uA.
 Candidate start-up beyond 20 ms
 -------------------------------
 The candidate's start-up bench ends its 22 ms record unsettled at 4 nA
-and 4 uA at tt, ss_cold and ff_hot. Cause: not isolated. The servo's
-comparators slew on about 1 pA into twelve C_s units each, twice the
-landed C_s at half the landed tail current, and they must also carry the
-trim from its supply-ramp state. Fix: not made; a servo whose branch
-currents sit well above the leakage floor at 70 C, with its gm reduced
-by other means than the tail current, is the next attempt.
+and 4 uA at tt, ss_cold and ff_hot. Cause: the servo's slew. At tt the
+supply ramp leaves vout 0.28 V (4 nA) and 0.33 V (4 uA) above vgn, and
+the servo walks it down at about 0.6 mV/ms, because its comparators
+slew on about 1 pA into twelve C_s units each, twice the landed C_s at
+half the landed tail current (the landed servo's slow start over
+mismatch, servo_boost, made four times slower). Fix: not made; a servo
+whose branch currents sit well above the leakage floor at 70 C, with
+its gm reduced by other means than the tail current, is the next
+attempt.
 
 Candidate transients at the ambient steps
 -----------------------------------------

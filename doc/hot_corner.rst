@@ -8,10 +8,11 @@ about 13 nA at V_SG = 0 at 70 C, so P0 kept 6% of the 4 nA input. The
 filter pair of single nmos 0.3u/0.13u units put vgn, and with it vout, at
 50 mV at 4 nA and 0.16 V at 4 uA, so the 20% trough fell into N2's
 triode. This note is the change that moves every block to a point that
-works at 70 C on sg13_lv devices. Every figure below is a block run on
-the schematic (plain ngspice on the kit's corner models) with the other
-blocks as stand-ins, as named with each table. None is from the whole
-front end yet.
+works at 70 C on sg13_lv devices, as it went to review. Up to "After
+the review" every figure is a block run on the schematic (plain ngspice
+on the kit's corner models) with the other blocks as stand-ins, as named
+with each table; that section gives the changes the review brought and
+the whole front end on the schematic.
 
 Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives),
 ff_hot (ff, 1.32 V, 70 C, bcs passives), and the crossings sf, fs and ff
@@ -175,9 +176,10 @@ near 50 mV.
 
 Current_filter block run (P0 one unit driven by an ideal current with
 0.5 pF at pd, P1 and P2 as above, the servo an ideal transconductor
-holding the averaged vout at vgn; variant with A2 = 20, four N2 units and
-4.05 pF at vout, whose figures differ from the single-N2 cut by a few
-percent):
+holding the averaged vout at vgn). The table is the first cut, with one
+N2 unit, A2 = 5 and 0.94 pF at vout; the variant with A2 = 20, four N2
+units and 4.05 pF reads 52.3 to 63.0 mV/nA at 4 nA, THD of at most 2.1%
+and rejection of at least 21.5 dB, with the same window:
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +244,7 @@ comparators' gm over C_s must fall by that factor to keep the crossing
 below the filter corner. The old comparators had a gain near 1 at
 ff_hot, because their 0.15u/4u loads at about 8 pA carried their own
 leakage and the bias diode sat below its leakage floor. The servo's
-first cut and its loop figures are in the runs that follow this note;
-they are not part of the review.
+loop figures came after the review and are under "After the review".
 
 Output buffer
 -------------
