@@ -105,7 +105,7 @@ pair), none of which closed it, and "Longer runs" records the runs outside CI (l
 ambient sweep, crossings) with the circuit each ran on. Each drawn leaf also passes
 its own configuration in signoff/ with DRC, LVS and one row on its block
 bench. `make temperature` shows the failure reaching inside the corners:
-the 4 nA gain is 15.9 mV/nA at tt and 70 C and 2.8 mV/nA at ff and 50 C.
+the 4 nA gain is 16.0 mV/nA at tt and 70 C and 3.3 mV/nA at ff and 50 C.
 
 A redesign for the fast-hot corner on sg13_lv devices is written up in
 doc/hot_corner.rst with its review: a single 0.3u/2u P0 unit with a
