@@ -156,6 +156,6 @@ front end's run ends in SIGNOFF OPEN and the open items stand in
 | model/ | the real-number SystemVerilog model and its Verilator benches |
 | tcl/ | the carrier, THD, phase-margin and settling measurements, the benches' post scripts, and the model benches |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the front end's configuration, one per drawn cell, the locked limits and the pending list |
-| runs/ | configurations of the longer runs: mismatch and crossings |
-| doc/ | datasheet, design review, the bypass law note, design failures and longer runs |
+| signoff/ | the front end's configuration, one per drawn cell, the simulator options they share, the locked limits and the pending list |
+| runs/ | configurations of the longer runs (mismatch, crossings, operating points), and the fast-hot candidate's cells with its drawn leaves in runs/hot_corner |
+| doc/ | datasheet, design review, the bypass law note, the hot-corner change note, design failures and longer runs |
