@@ -293,6 +293,12 @@ runs with a gmin of 1e-13. An earlier sweep on the schematic with four
 trim fingers read 74.0 mV/nA at 4 nA and tt, and its run at ss_cold and
 10 nA failed the same way.
 
+The sweep was run again with the front end's single set of simulator
+options, which drops the gmin of 1e-13 that the sweep had needed. Every
+level converged at every corner, in 6 min 17 s on 3 cores, and the
+figures above agree within 2%, but for ff_hot at 10 nA and 40 nA (0.70
+and 1.56 mV/nA, THD 2.4% and 11.4%), where the output is already lost.
+
 Crossings
 ---------
 ``make crossings`` runs each block's shortest bench at the crossings of
