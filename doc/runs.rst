@@ -11,6 +11,11 @@ drawn leaves extracted.
 The servo's finger count does not enter the bypass law, the sweep's
 window or the operating-point check beyond a few mV of offset, and the
 filter capacitor does not enter the operating point at all.
+Since the benches lost their own options for the front end's single set
+(gear integration, default tolerances), ``make servo_mc``, ``make sweep``,
+``make temperature`` and ``make operating_points`` were run again; the
+start-up over mismatch, operating point against a transient, crossings
+and model sweep below are from the earlier options and were not rerun.
 
 Bypass law at every corner
 --------------------------
