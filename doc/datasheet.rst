@@ -86,10 +86,10 @@ extracted leaves. The table is the README's.
      - met
    * - offset
      - within 40 mV
-     - -21.7 to +21.5
-     -
-     -
-     - met
+     - -21.6 to +21.5
+     - -28.6 to +25.8
+     - -101.1 to +88.3
+     - fails at ss_cold and ff_hot (pending)
    * - noise
      - at most 150 fA/rtHz
      - 101
@@ -192,6 +192,13 @@ extracted leaves. The table is the README's.
      - 12.9
      - 17.6
      - missed at ss_cold
+
+The offset row is judged over 30 fixed-seed mismatch samples at each
+corner, and it fails at ss_cold and ff_hot. CI's samples at ss_cold happen
+to meet it, but over 60 samples on the schematic the offset reads -199 to
++225 mV at 3 sigma at ss_cold and -97 to +88 mV at ff_hot, because the
+servo's trim tail cannot cover the mismatch of the single N1 unit at 0 C
+and its comparators lose their gain at 70 C (see the design failures).
 
 Over the 30 fixed-seed mismatch samples at tt, on the extracted leaves
 (``make servo_mc`` and ``make startup_mc``, outside CI), the servo keeps

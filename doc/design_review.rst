@@ -197,12 +197,11 @@ covers it. Runs named ``signoff run`` are the CI run of
        ss_cold an N1 threshold shift of -50 mV (2.5 sigma of N1 against
        N2) leaves +376 mV, and at ff_hot the offset follows N1 at 0.26 mV
        per mV (30 samples at ff_hot: mean and 3 sigma -90 to +98 mV).
-     - Blocks the offset row at ss_cold and ff_hot (it is judged at tt,
-       where it holds)
-     - Open. A larger N1 unit at the same current density needs the
-       filter pair of the plan's next step; the trim tail was raised to
-       cover tt.
-     - offset bench (tt, 30 samples); review runs at ss_cold and ff_hot
+     - Blocks the offset row at ss_cold and ff_hot
+     - Open. Resizing the servo alone traded the range for margin,
+       start-up or ss_cold operating points (design failures, offset
+       servo out of range); a smaller N1 mismatch needs a new filter pair.
+     - offset bench at tt, ss_cold and ff_hot, 30 samples each
    * - L2
      - With four trim fingers the nominal start-up at tt took 19.8 ms
        against 20 ms, and mismatched dice take tens of milliseconds to

@@ -531,3 +531,71 @@ with either load) stop at the same instant. With the landed buffer the
 whole function bench at tt still stops, at the step to 4 uA, and the
 start-up bench is still unsettled at 22 ms, so the buffer is not the
 only cause. Fix: not made.
+
+Offset servo out of range at ss_cold and ff_hot
+-----------------------------------------------
+With the offset row judged at every corner, the offset bench over 60
+fixed-seed samples on the schematic reads 3 sigma of -24 to +23 mV at tt,
+-199 to +225 mV at ss_cold and -97 to +88 mV at ff_hot (4 and 13 samples
+beyond 40 mV). On the extracted leaves CI's 30 samples read -28.6 to
++25.8 mV at ss_cold, which its draws happen to meet, and -101 to +88 mV at
+ff_hot.
+
+Cause, ss_cold: every failing sample has one comparator at a rail, so the
+trim pair sends its whole tail one way. The tail is three N1 fingers,
+while the single 0.3u/0.13u N1 unit reaches five times the mean N2 unit on
+the worst die (seed 21: N1 carries 5.6 nA against 1.8 nA from P1). The
+tail also runs at a V_DS near 0.2 V there, since the comparator output
+at vdd less the two drops of the degenerated pair leaves no more, so on
+that die a finger carries 0.53 nA against 1.67 nA for an N2 unit. The
+single-unit trim mirrors add gain errors of 0.4 to 1.5.
+With degeneration the range is 4 n U_T times the trim gm, so more range
+costs the servo's margin unless the comparators slow down, which costs
+start-up.
+
+Cause, ff_hot: vgn sits near 0.1 V, the averager's outputs near 1.05 V,
+and the comparators' tails near 1.10 V. Their 0.15u/4u loads leak about
+as much at V_SG = 0 as the 10-stack tail gives a branch, so the mirror
+diode sits at 10 to 25 mV and its copy in triode. Each comparator then
+has little gain and an offset of its own, and the servo's loop gain at
+10 mHz is 2.6 at 100 nA against 14 at tt. Both trim devices stay on,
+and the single-unit mirrors decide the net trim (gains of 0.5 and 1.14
+on the sample at -71 mV, so the trim ran the wrong way).
+
+Attempts, each on the schematic with 60 samples a corner (the offset
+bench's extreme samples at tt, ss_cold and ff_hot), the stability bench
+and, where named, 30 samples of the servo's margin at tt (``make
+servo_mc``, landed 57.5 degrees):
+
+1. Trim tail of six fingers. ss_cold -15 to +236 mV (seed 21 still out of
+   range), ff_hot -73 to +63 mV as before, pm_servo 51.8 degrees at tt.
+2. Comparator loads of 0.15u/40u (one device each, 0.9 pA at V_SG = 0 at
+   70 C), 20-stack comparator tails, eight trim fingers and trim mirrors
+   of four fingers a side. Every sample within 30 mV, but 1 to 5 of
+   the 60 operating points at ss_cold fail with the front end's options
+   and fall back to a transient one. The true point is found from a
+   nodeset and lies within 10 mV, so the loss is the solver's; raising
+   itl1 or changing gmin, pivtol or abstol only moves which samples fail,
+   and any small change to a device moves them again. With six C_s units
+   the servo's margin over mismatch fell to 41.6 degrees, with nine to
+   57.0. A 0.15u/10u load converges but leaves 21 mV of sigma at ff_hot,
+   and loads in series (four 0.15u/10u) lose 37 of 60 points.
+3. The same with the landed 10-stack tails and twelve C_s units a
+   comparator (16.2 pF). tt -17 to +20 mV and ff_hot -19 to +21 mV, but
+   seed 21 at ss_cold reads +399 mV (the eight fingers carry 3.9 nA) and
+   3 of 60 ss_cold points fail; start-up 17, 6.2 and 18 ms against 14.1,
+   7.8 and 14.8 ms for the landed servo on the schematic.
+4. Twelve trim fingers, which bring seed 21 to +18 mV. With 10-stack
+   tails and twelve C_s units pm_servo falls to 52.5 degrees at tt; with
+   20-stack tails and nine C_s units it is 60.9 (47.3 over mismatch), but
+   start-up at tt and ff_hot no longer settles within the 22 ms record,
+   and 3 of 60 ss_cold points still fail.
+
+Lowering the averager's output level at ff_hot with 0.15u/10u or
+0.3u/10u loads left ff_hot at 18 to 19 mV of sigma, and a trim pair
+without degeneration read 33 mV of sigma at ff_hot and lost 10 of 60
+ss_cold points. Fix: not made. The range that a single N1 unit asks for
+at 3 sigma and the margin and start-up of the servo do not fit together
+in this structure at 1.08 V and 0 C. The mismatch itself falls only with
+an N1 of several units against a larger N2, which is a change to the
+filter pair.

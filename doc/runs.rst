@@ -184,6 +184,44 @@ both loops (with the 17 filter units: -0.121 mV in the first millisecond,
 the same drift). (The first run, on the schematic with four trim fingers, gave
 a drift of 3.6 uV.)
 
+Offset over mismatch at every corner
+------------------------------------
+``signoff sim signoff/mendrange.toml offset --schematic --corner
+tt,ss_cold,ff_hot --samples 60`` runs the offset bench over 60 fixed-seed
+samples a corner on the schematic with its wire loads, on the landed
+circuit. The table gives 3 sigma about the mean and the samples beyond
+40 mV. Every operating point converged. CI's run of the same bench on the
+extracted leaves, 30 samples a corner, reads -21.6 to +21.5 mV at tt,
+-28.6 to +25.8 mV at ss_cold and -101.1 to +88.3 mV at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
+     - Beyond 40 mV
+   * - tt
+     - -0.2
+     - 7.8
+     - -23.6 to +23.2
+     - 0
+   * - ss_cold
+     - +13.3
+     - 70.7
+     - -198.8 to +225.4
+     - 4 (+383, +383, +84, -46 mV)
+   * - ff_hot
+     - -4.6
+     - 30.9
+     - -97.2 to +87.9
+     - 13 (41 to 71 mV either way)
+
+The servo is at the end of its range on every sample beyond 40 mV. The
+attempts to widen it are in the design failures (offset servo out of
+range).
+
 Ambient sweep
 -------------
 ``make sweep`` converts a 20% carrier at twelve levels from 4 nA to 20 uA

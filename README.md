@@ -59,8 +59,8 @@ by the hand-written core in spice/ with its estimated wire loads between
 cells. The drawn top is checked apart (`signoff/front_end.toml`), and its
 function row runs on the extracted top. The model rows come from the
 real-number model in model/, whose tables the model bench takes from block
-runs of the same extracted leaves. The offset rows are 3 sigma about the mean over 30
-fixed-seed mismatch samples at tt. The figures are those of the CI run in a
+runs of the same extracted leaves. The offset row is 3 sigma about the mean over 30
+fixed-seed mismatch samples at each corner, and offset_open the same at tt. The figures are those of the CI run in a
 clean clone with an empty HOME, where `.ci/run` took 7 min 8 s on 8
 cores, nearly all of it in `make check`.
 
@@ -71,7 +71,7 @@ cores, nearly all of it in `make check`.
 | thd_4n | at most 5 % | 1.67 | 2.08 | 1.10 | met |
 | thd_4u | at most 5 % | 2.51 | 2.49 | 11.4 | pending (ff_hot) |
 | rejection | at least 14 dB | 21.4 | 18.7 | 20.6 | met |
-| offset | within 40 mV | -21.7 to +21.5 | | | met |
+| offset | within 40 mV | -21.6 to +21.5 | -28.6 to +25.8 | -101.1 to +88.3 | fails at ss_cold and ff_hot (pending) |
 | noise | at most 150 fA/rtHz | 101 | 100 | 1174 | pending (ff_hot) |
 | supply (tt only) | at most 500 nA | 86.3 | | | met |
 | function_typical (tt only) | at least 4 mV | 25.5 |  |  | met |
@@ -91,8 +91,13 @@ cores, nearly all of it in `make check`.
 | rejection_20u (stretch) | at least 14 dB | 16.5 | 12.9 | 17.6 | missed at ss_cold |
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
-the table gives the worst of the four. Every binding row is met at tt and
-ss_cold. The fast-hot corner loses the 4 nA conversion because the bypass
+the table gives the worst of the four. The offset row fails at ss_cold
+and ff_hot. CI's 30 samples at ss_cold happen to meet it, but over 60
+samples on the schematic the offset reads -199 to +225 mV at 3 sigma at
+ss_cold and -97 to +88 mV at ff_hot, because the servo's trim tail cannot
+cover the mismatch of the single N1 unit at 0 C and its comparators lose
+their gain at 70 C (the design failures, offset servo out of range). The
+fast-hot corner loses the 4 nA conversion because the bypass
 leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C (the design
 failures, the fast-hot corner), and THD at 4 uA
 because vgn there leaves N2 too little drain voltage. Over the 30
