@@ -534,12 +534,9 @@ only cause. Fix: not made.
 
 Offset servo out of range at ss_cold and ff_hot
 -----------------------------------------------
-With the offset row judged at every corner, the offset bench over 60
-fixed-seed samples on the schematic reads 3 sigma of -24 to +23 mV at tt,
--199 to +225 mV at ss_cold and -97 to +88 mV at ff_hot (4 and 13 samples
-beyond 40 mV). On the extracted leaves CI's 30 samples read -28.6 to
-+25.8 mV at ss_cold, which its draws happen to meet, and -101 to +88 mV at
-ff_hot.
+Judged at every corner, the offset misses 40 mV at ss_cold and ff_hot
+over 60 samples on the schematic (3 sigma -199 to +225 mV and -97 to
++88 mV, the table in "Longer runs").
 
 Cause, ss_cold: every failing sample has one comparator at a rail, so the
 trim pair sends its whole tail one way. The tail is three N1 fingers,

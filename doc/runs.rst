@@ -218,9 +218,9 @@ extracted leaves, 30 samples a corner, reads -21.6 to +21.5 mV at tt,
      - -97.2 to +87.9
      - 13 (41 to 71 mV either way)
 
-The servo is at the end of its range on every sample beyond 40 mV. The
-attempts to widen it are in the design failures (offset servo out of
-range).
+On each of the 17 samples beyond 40 mV one comparator output sits within
+10 mV of vdd, so the servo is at the end of its range. The attempts to
+widen it are in the design failures (offset servo out of range).
 
 Ambient sweep
 -------------

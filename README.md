@@ -92,11 +92,9 @@ cores, nearly all of it in `make check`.
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
 the table gives the worst of the four. The offset row fails at ss_cold
-and ff_hot. CI's 30 samples at ss_cold happen to meet it, but over 60
-samples on the schematic the offset reads -199 to +225 mV at 3 sigma at
-ss_cold and -97 to +88 mV at ff_hot, because the servo's trim tail cannot
-cover the mismatch of the single N1 unit at 0 C and its comparators lose
-their gain at 70 C (the design failures, offset servo out of range). The
+and ff_hot. CI's 30 samples at ss_cold happen to meet it, but 60 samples
+on the schematic read -199 to +225 mV there at 3 sigma (the design
+failures, offset servo out of range, and "Longer runs"). The
 fast-hot corner loses the 4 nA conversion because the bypass
 leg's 78 fingers carry about 13 nA at V_SG = 0 at 70 C (the design
 failures, the fast-hot corner), and THD at 4 uA
