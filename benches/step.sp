@@ -21,6 +21,7 @@ xpd pd 0 light photodiode ishot={0.1 * ihigh}
 
 xdut vdd 0 pd ibias out front_end
 
+* 60 ms after the step, so the last period is final
 * 2 us steps, 50 a carrier period
 .control
 save v(out) v(xdut.vout) v(xdut.vgn)
@@ -29,7 +30,7 @@ save v(out) v(xdut.vout) v(xdut.vgn)
 alterparam ihigh = 4e-6
 reset
 op
-tran 2u 16m 0 2u
+tran 2u 61m 0 2u
 write step_4u.raw v(out) v(xdut.vout) v(xdut.vgn)
 destroy all
 
@@ -37,7 +38,7 @@ destroy all
 alterparam ihigh = 4e-8
 reset
 op
-tran 2u 16m 0 2u
+tran 2u 61m 0 2u
 write step_40n.raw v(out) v(xdut.vout) v(xdut.vgn)
 destroy all
 .endc

@@ -149,7 +149,7 @@ extracted leaves. The table is the README's.
      - 12.4
      - 7.6
      - 14.6
-     - met on a nominal die; slow over mismatch (pending)
+     - met on the bench's start (below); slow over mismatch (pending)
    * - model_agreement
      - at most 1.5 dB
      - 0.17
@@ -182,9 +182,9 @@ extracted leaves. The table is the README's.
      - reported
    * - step_down (stretch)
      - at most 5 ms
-     - 10.8
-     - 11.5
-     - 4.0
+     - 23.7
+     - 28.3
+     - 7.7
      - missed
    * - rejection_20u (stretch)
      - at least 14 dB
@@ -205,6 +205,13 @@ Over the 30 fixed-seed mismatch samples at tt, on the extracted leaves
 at least 57.4 degrees on every sample, rejection at 4 uA reads 14.8 to
 24.8 dB, and 2 of 30 samples start within 20 ms. The start-up stands
 open.
+
+The startup figures hold for the startup bench's own start, where the
+supply ramps in 100 us and the ideal 10 nA reference draws before the
+supply rises. Started otherwise, a nominal die at tt and 4 nA takes
+22.6 ms with every node at 0 V and 25.9 ms with a 10 ms supply ramp (see
+the longer runs). The step_down row reads the last carrier period of a
+record 60 ms long after the step as the final value.
 
 Operating window
 ----------------

@@ -395,7 +395,9 @@ Over 30 mismatch samples at tt the offset is -14.4 to +19.5 mV, a
 sigma of 8.0 mV, so about 24 mV at 3 sigma against 40 mV. The function
 bench and the step bench at tt and ss_cold stop with "timestep too small"
 in the photodiode's junction at the ambient steps, so the candidate has
-no function figure; the step at ff_hot settles in 13.6 ms. Runs with a
+no function figure. The step at ff_hot read 13.6 ms on the step bench's
+earlier 15 ms record, and the candidate was not run on the present 60 ms
+record. Runs with a
 1e13 ohm shunt on every node found every operating point, but they are no
 guide to the servo: the shunt's 0.1 pA per node is of the order of the
 comparators' branch currents, and with it the same offset samples read

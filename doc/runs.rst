@@ -167,11 +167,63 @@ at 4 nA in 5.6 ms and sample 5 at 4 nA in 21.1 ms, but neither at 4 uA;
 the other 26 were still outside the band at both levels at the end of the
 22 ms record. The comparators move their outputs on about 1 pA into
 8.1 pF, so a die that needs a trim far from the balanced start takes tens
-of milliseconds or more. The nominal start-up is 12.4 ms at tt, 7.7 ms at
-ss_cold and 14.6 ms at ff_hot (``signoff sim`` of the startup bench).
-With the filter capacitor of 17 units the same run settled 1 of 30
-(sample 4, in 13.1 ms), and an earlier run on the schematic with four trim
-fingers settled 2 of 30. This stays open (see the pending list).
+of milliseconds or more. On the startup bench's own start the nominal
+start-up is 12.4 ms at tt, 7.7 ms at ss_cold and 14.6 ms at ff_hot
+(``signoff sim`` of the startup bench). With the filter capacitor of 17
+units the same run settled 1 of 30 (sample 4, in 13.1 ms), and an earlier
+run on the schematic with four trim fingers settled 2 of 30. This stays
+open (see the pending list).
+
+Start-up from other starts
+--------------------------
+The startup bench ramps the supply in 100 us from 10 Ohm and starts its
+transient at the operating point for zero supply, where the ideal 10 nA
+reference already pulls ibias to about -0.46 V. The nominal die at tt and
+4 nA was run once more from other starts, on the extracted leaves, with the
+startup bench's deck changed only as the table says and its record taken to
+32 ms. These decks were one-off copies and are not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - start-up (ms)
+     - vout - vgn at 12 ms (mV)
+   * - the bench's own
+     - 12.4
+     - -41.6
+   * - every node at 0 V (``uic``, no operating point)
+     - 22.6
+     - -64.9
+   * - supply ramp of 10 ms
+     - 25.9
+     - -60.2
+   * - ramp of 10 us, reference drawing 10 nA times vdd / 1.2 V
+     - 15.5
+     - -42.6
+   * - the same, with a reference that cannot pull ibias below 0 V
+     - 16.0
+     - -42.8
+   * - that reference with the bench's 100 us ramp
+     - 12.3
+     - -40.8
+
+vout - vgn is the mean over the carrier period. The output carrier is
+within 1 dB of its final amplitude by 0.8 ms from 0 V and by 4.4 ms with
+the 10 ms ramp, but vout creeps back to vgn only as the comparators'
+2.5 pA tails slew their 8.1 pF. So the startup row is met on the bench's
+start, and a slow supply ramp or a start from 0 V takes the nominal die
+past 20 ms.
+
+Step record
+-----------
+The step bench reads the last carrier period as the final value, so the
+record must outlast the slow tail of vgn at 4 nA. Its record is 60 ms after
+the step. The 40 nA to 4 nA step, run to 80 ms after the step on the
+extracted leaves, settles in 23.8 ms at tt and 28.6 ms at ss_cold, and its
+output level at 60 ms is within 0.3 mV of the level at 80 ms. Cut at 15 ms,
+the bench's earlier record, the same step reads 10.9 ms at tt and 11.4 ms
+at ss_cold, because the last period of that record is still on the tail.
 
 Operating point against a transient
 -----------------------------------

@@ -81,17 +81,23 @@ cores, nearly all of it in `make check`.
 | stability_servo (4 levels) | at least 45 deg | 65.5 | 76.2 | 94.0 | met |
 | stability_buffer (4 levels) | at least 45 deg | 89.3 | 89.1 | 91.1 | met |
 | stability_leg (own row) | at least 45 deg | 105 | 105 | 106 | met |
-| startup | at most 20 ms | 12.4 | 7.6 | 14.6 | met on a nominal die; slow over mismatch (pending) |
+| startup | at most 20 ms | 12.4 | 7.6 | 14.6 | met on the bench's start (below); slow over mismatch (pending) |
 | model_agreement | at most 1.5 dB | 0.17 | 0.19 | 0.66 | met |
 | model_gain_4n (model) | at least 20 mV/nA | 63.9 | 80.8 | 0.67 | pending (ff_hot) |
 | model_gain_4n_typical (own row, model) | at least 20 mV/nA | 63.9 | | | met |
 | model_record (stretch) | 0 failed checks | 1 | 1 | 5 | missed |
 | offset_open (stretch) | reported | -450 to +316 | | | reported |
-| step_down (stretch) | at most 5 ms | 10.8 | 11.5 | 4.0 | missed |
+| step_down (stretch) | at most 5 ms | 23.7 | 28.3 | 7.7 | missed |
 | rejection_20u (stretch) | at least 14 dB | 16.5 | 12.9 | 17.6 | missed at ss_cold |
 
 The stability rows print every loop at 4 nA, 100 nA, 400 nA and 4 uA, and
-the table gives the worst of the four. The offset row fails at ss_cold
+the table gives the worst of the four. The startup figures hold for the
+startup bench's own start, where the supply ramps in 100 us and the ideal
+10 nA reference draws before the supply rises. Started otherwise, a nominal
+die at tt and 4 nA takes 22.6 ms with every node at 0 V and 25.9 ms with a
+10 ms supply ramp ("Longer runs", start-up from other starts). The
+step_down row reads the last carrier period of a record 60 ms long after
+the step as the final value. The offset row fails at ss_cold
 and ff_hot. CI's 30 samples at ss_cold happen to meet it, but 60 samples
 on the schematic read -199 to +225 mV there at 3 sigma (the design
 failures, offset servo out of range, and "Longer runs"). The
