@@ -181,7 +181,8 @@ transient at the operating point for zero supply, where the ideal 10 nA
 reference already pulls ibias to about -0.46 V. The nominal die at tt and
 4 nA was run once more from other starts, on the extracted leaves, with the
 startup bench's deck changed only as the table says and its record taken to
-32 ms. These decks were one-off copies and are not kept.
+32 ms. These were copies of the deck that ``signoff sim`` writes, run by
+ngspice with the same start-up file, and they are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -220,10 +221,11 @@ Step record
 The step bench reads the last carrier period as the final value, so the
 record must outlast the slow tail of vgn at 4 nA. Its record is 60 ms after
 the step. The 40 nA to 4 nA step, run to 80 ms after the step on the
-extracted leaves, settles in 23.8 ms at tt and 28.6 ms at ss_cold, and its
-output level at 60 ms is within 0.3 mV of the level at 80 ms. Cut at 15 ms,
-the bench's earlier record, the same step reads 10.9 ms at tt and 11.4 ms
-at ss_cold, because the last period of that record is still on the tail.
+extracted leaves (a copy of the deck made in the same way), settles in
+23.8 ms at tt and 28.6 ms at ss_cold, and its output level at 60 ms is
+within 0.3 mV of the level at 80 ms. Cut at 15 ms, the bench's earlier
+record, the same step reads 10.9 ms at tt and 11.4 ms at ss_cold, because
+the last period of that record is still on the tail.
 
 Operating point against a transient
 -----------------------------------

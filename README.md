@@ -61,7 +61,7 @@ function row runs on the extracted top. The model rows come from the
 real-number model in model/, whose tables the model bench takes from block
 runs of the same extracted leaves. The offset row is 3 sigma about the mean over 30
 fixed-seed mismatch samples at each corner, and offset_open the same at tt. The figures are those of the CI run in a
-clean clone with an empty HOME, where `.ci/run` took 9 min 38 s on 8
+clean clone with an empty HOME, where `.ci/run` took 15 min 24 s on 8
 cores, nearly all of it in `make check`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
