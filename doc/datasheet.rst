@@ -210,8 +210,7 @@ The startup figures hold for the startup bench's own start, where the
 supply ramps in 100 us and the ideal 10 nA reference draws before the
 supply rises. Started otherwise, a nominal die at tt and 4 nA takes
 22.6 ms with every node at 0 V and 25.9 ms with a 10 ms supply ramp (see
-the longer runs). The step_down row reads the last carrier period of a
-record 60 ms long after the step as the final value.
+the longer runs).
 
 Operating window
 ----------------

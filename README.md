@@ -95,9 +95,7 @@ the table gives the worst of the four. The startup figures hold for the
 startup bench's own start, where the supply ramps in 100 us and the ideal
 10 nA reference draws before the supply rises. Started otherwise, a nominal
 die at tt and 4 nA takes 22.6 ms with every node at 0 V and 25.9 ms with a
-10 ms supply ramp ("Longer runs", start-up from other starts). The
-step_down row reads the last carrier period of a record 60 ms long after
-the step as the final value. The offset row fails at ss_cold
+10 ms supply ramp ("Longer runs", start-up from other starts). The offset row fails at ss_cold
 and ff_hot. CI's 30 samples at ss_cold happen to meet it, but 60 samples
 on the schematic read -199 to +225 mV there at 3 sigma (the design
 failures, offset servo out of range, and "Longer runs"). The
