@@ -216,6 +216,12 @@ the 10 ms ramp, but vout creeps back to vgn only as the comparators'
 start, and a slow supply ramp or a start from 0 V takes the nominal die
 past 20 ms.
 
+The first four starts were run again in the same way on the extracted
+top (the netlist of the function_drawn row). They read 12.4, 22.6, 25.9
+and 14.6 ms, with vout - vgn at 12 ms of -41.7, -64.9, -60.5 and
+-42.2 mV. So the netlist moves only the start with the vdd-proportional
+reference, by 0.9 ms, and that start stays within 20 ms on both.
+
 Step record
 -----------
 The step bench reads the last carrier period as the final value, so the
