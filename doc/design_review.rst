@@ -78,7 +78,7 @@ covers it. Runs named ``signoff run`` are the CI run of
      - The step-down stretch row is out of reach with the first budget.
      - Stretch row
      - None beyond R3. The row is printed with its figure from a 60 ms
-       record, since 15 ms ended on vgn's tail.
+       record, since 15 ms ended on the servo's tail.
      - step bench
    * - R10
      - The filter pair has little headroom in this kit.

@@ -225,8 +225,11 @@ reference, by 0.9 ms, and that start stays within 20 ms on both.
 Step record
 -----------
 The step bench reads the last carrier period as the final value, so the
-record must outlast the slow tail of vgn at 4 nA. Its record is 60 ms after
-the step. The 40 nA to 4 nA step, run to 80 ms after the step on the
+record must outlast the servo's tail at 4 nA: vgn is within 2 mV of its
+final level 14 ms after the step, but vout overshoots it and comes back
+only as the comparators slew (at tt out's period mean reads 202.0 mV
+14 ms after the step against 179.6 mV at 60 ms; CI's step bench on the
+extracted leaves). Its record is 60 ms after the step. The 40 nA to 4 nA step, run to 80 ms after the step on the
 extracted leaves (a copy of the deck made in the same way), settles in
 23.8 ms at tt and 28.6 ms at ss_cold, and its output level at 60 ms is
 within 0.3 mV of the level at 80 ms. Cut at 15 ms, the bench's earlier
